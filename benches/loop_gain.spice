@@ -1,0 +1,45 @@
+unity-gain loop of the core, tian probe at the output
+.include ../circuits/core.spice
+.include ../circuits/bias.spice
+.include ../circuits/cal_switch.spice
+.param vref=0.3 cload=50p
+
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* level through the receiver's source impedance
+vlevel level 0 {vref}
+rsrc level vref 20k
+cpin vref vss 10p
+
+* follower through s_fb at the middle code
+xbias vdd vss ibias ibias_dac bias
+xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi core
+xtiehi hi vdd vss sg13g2_tiehi
+xtielo lo vdd vss sg13g2_tielo
+xsfb vss hi load inn cal_switch
+xsref vss lo vref inn cal_switch
+cl load vss {cload}
+
+* tian probe between the amplifier and everything it drives
+vprobe out load dc 0 ac 0
+iprobe vss out dc 0 ac 0
+
+.control
+op
+alter vprobe ac = 1
+ac dec 40 10 1g
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 1g
+let loop = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * ac2.v(out) - ac1.v(out) * ac2.i(vprobe)) + ac1.v(out) + ac2.i(vprobe)))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac loop_lf_deg find loop_phase at=10
+meas ac crossover_hz when loop_db=0
+meas ac phase_at_crossover find loop_phase when loop_db=0
+let phase_margin_deg = 180 + phase_at_crossover
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt amplifier vdd vss inp inn out ibias d1 v1
+
+* bias line
+xmbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+* 10 uA diode; long l so tail and mp2 track vdd
+
+* input stage
+xmtail tail ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=3
+* 15 uA, 1.5 x mbias
+xminn d1 inn tail tail sg13_lv_pmos w=80u l=1u ng=8
+xminp v1 inp tail tail sg13_lv_pmos w=80u l=1u ng=8
+* wide pair keeps |vgs| near 0.45 V at ss, cold, for tail headroom at vref 0.35 V
+xmd1 d1 d1 vss vss sg13_lv_nmos w=12u l=2u ng=2
+xmv1 v1 d1 vss vss sg13_lv_nmos w=12u l=2u ng=2
+* gm/id above 15 sets the density that mn2 copies; l=2u because the nmos output
+* resistance barely grows with length at vds near 0.3 V and sets the stage-1 gain
+
+* second stage
+xmn2 v2 v1 vss vss sg13_lv_nmos w=96u l=2u ng=8
+* 8 x mirror, about 60 uA for gm2 near 4 gm1
+xmp2 v2 ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
+* 6 x mbias
+
+* output stage
+xmn3 d3 v2 vss vss sg13_lv_nmos w=4u l=0.5u
+xmp3d d3 d3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xmp3 out d3 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
+* 12.5 x driver diode for 250 uA
+xmnf out v1 vss vss sg13_lv_nmos w=280u l=1u ng=40
+* about 25 x the mirror current, sets the quiescent output current; l=1u keeps
+* its gate charge off v1, the shorter device carries about 0.55 x per square
+
+* compensation
+xcc1 c1 v1 cap_cmim w=42u l=42u
+xrc out c1 vss rppd w=1u l=8u b=0
+xcc2 v2 v1 cap_cmim w=30u l=30u
+xccb out ibias cap_cmim w=40u l=40u
+* ccb makes mp2 an inverting current buffer for out
+
+* wire loads
+xcw_v1 v1 vss cparasitic c=20f
+xcw_v2 v2 vss cparasitic c=15f
+xcw_d1 d1 vss cparasitic c=15f
+xcw_out out vss cparasitic c=30f
+
+.ends amplifier

@@ -1,0 +1,59 @@
+.subckt bias vdd vss ibias ibias_dac
+
+* constant-gm core
+* pmos fingers stay at 10 um like the input pair, so gm tracks it; the kit model loses current above about 15 um a finger
+xm1 vp vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3 $ pair density at 2.5 uA
+xm2 m2d vp vr vr sg13_lv_pmos w=120u l=1u ng=12 $ 4x m1
+xr1 vdd vr vss rppd w=0.5u l=40u $ sets 2.5 uA in the core
+xm2c vn casp m2d m2d sg13_lv_pmos w=10u l=1u
+xm3 vn vn vss vss sg13_lv_nmos w=4u l=2u $ low vgs, leaves cascode headroom
+xm4c vp casn m4d vss sg13_lv_nmos w=4u l=1u
+xm4 m4d vn vss vss sg13_lv_nmos w=4u l=2u
+
+* cascode bias
+* the stacks copy the core devices, so m4 sees the drain voltage of m3 and m2 that of m1
+xcn1 casn vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3 $ copy of m1
+xcn2 casn casn nb vss sg13_lv_nmos w=4u l=1u
+xcn3 nb nb vss vss sg13_lv_nmos w=4u l=2u
+xcp1 pa pa vdd vdd sg13_lv_pmos w=10u l=1u
+xcp2 casp casp pa pa sg13_lv_pmos w=10u l=1u
+xcp3 casp vn vss vss sg13_lv_nmos w=4u l=2u
+
+* start-up
+* the pull-up is long and weak, so the 0.1 to 0.6 uA it draws while running is all that is left on
+xms1 start vn vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, static current below 1 uA
+xms2 start vn vss vss sg13_lv_nmos w=4u l=2u $ sinks 2.5 uA, outruns xms1
+xms3 vp start vn vss sg13_lv_nmos w=0.5u l=1u $ small kick, off once running
+
+* ibias sink, 4x core
+xmo mo vn vss vss sg13_lv_nmos w=16u l=2u ng=4 $ 4x m3 for 10 uA
+xmoc ibias casn mo vss sg13_lv_nmos w=16u l=1u ng=4
+
+* ctat branch
+* r2 takes vgs of m9, so m9 carries the core copy less vgs/r2
+xmy yd vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmyc ctat casp yd yd sg13_lv_pmos w=10u l=1u
+xm9 ctat ctat vss vss sg13_lv_nmos w=12u l=2u ng=12 $ weak inversion, ctat vgs
+xr2 ctat vss vss rppd w=0.5u l=570u $ ptat and ctat balance
+
+* mix
+* m10 is 11/12 of m9, so mix gets 1/12 of the core copy (ptat) and 11/12 of vgs/r2 (ctat), set for a flat ibias_dac/gm1
+xmz zd vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmzc mix casp zd zd sg13_lv_pmos w=10u l=1u
+xm10 mix ctat vss vss sg13_lv_nmos w=11u l=2u ng=11 $ 11/12 of m9
+xm11 mix mix vss vss sg13_lv_nmos w=6u l=2u ng=6 $ keeps mix near ctat
+
+* ibias_dac sink, 2x mix
+xm12 m12d mix vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 2x m11 for 2 uA
+xm12c ibias_dac casn m12d vss sg13_lv_nmos w=12u l=1u ng=12
+
+* wire load
+xcw_vp vp vss cparasitic c=10f
+xcw_vn vn vss cparasitic c=10f
+xcw_vr vr vss cparasitic c=5f
+xcw_casp casp vss cparasitic c=5f
+xcw_casn casn vss cparasitic c=5f
+xcw_start start vss cparasitic c=5f
+xcw_ctat ctat vss cparasitic c=5f
+xcw_mix mix vss cparasitic c=5f
+.ends bias

@@ -1,0 +1,31 @@
+#!/bin/sh
+set -u
+cd "$(dirname "$0")/../.."
+mkdir -p build/logic
+
+passed=0
+failed=0
+for bench in sar_logic_tb sar_logic_reset_tb; do
+    log=build/logic/$bench.log
+    rm -f "$log"
+    if iverilog -g2012 -o "build/logic/$bench.vvp" rtl/sar_logic.sv "tests/logic/$bench.sv"; then
+        vvp -n "build/logic/$bench.vvp" > "$log" 2>&1
+    fi
+
+    grep '^FAIL' "$log" 2>/dev/null
+    grep -E '^[a-z_]+ = [0-9]+$' "$log" 2>/dev/null
+
+    # a bench that stops before its tally counts as one failure
+    tally=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" 2>/dev/null | tail -n 1)
+    if [ -z "$tally" ]; then
+        echo "$bench: no result"
+        failed=$((failed + 1))
+        continue
+    fi
+    set -- $tally
+    passed=$((passed + $1))
+    failed=$((failed + $3))
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

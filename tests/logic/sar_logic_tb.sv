@@ -1,0 +1,195 @@
+`timescale 1ns / 1ps
+
+module sar_logic_tb;
+
+    localparam real PERIOD = 1000.0;
+    localparam int DONE_CYCLES = 58;
+    localparam real MARGIN_MV = 1e-3;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       decision;
+    logic [5:0] code;
+    logic       half;
+    logic       fb_on;
+    logic       ref_on;
+    logic       strobe;
+    logic       done;
+
+    real offset_mv = 0.0;
+    real step_mv = 0.5;
+    real error_mv;
+
+    int errors = 0;
+    int passed = 0;
+    int failed = 0;
+
+    sar_logic dut (.*);
+
+    always #(PERIOD / 2.0) clk = !clk;
+
+    // buffer stand-in
+    always @* begin
+        error_mv = offset_mv + ($itor(code) - 32.0) * step_mv - (half ? step_mv / 2.0 : 0.0);
+        decision = error_mv > 0.0;
+    end
+
+    // switch overlap on both clock phases
+    int overlaps = 0;
+    always @(clk)
+        if (fb_on === 1'b1 && ref_on === 1'b1)
+            overlaps++;
+
+    int gated_edges = 0;
+    always @(posedge dut.gated_clk)
+        gated_edges++;
+
+    task automatic fail(input string message);
+        $display("FAIL %s", message);
+        errors++;
+    endtask
+
+    // code at the end of the range, or -1 where a nearest code exists
+    function automatic int saturated_code(real offset, real step);
+        int nearest;
+        nearest = int'(32.0 - offset / step);
+        if (nearest < 0)
+            return 0;
+        if (nearest > 63)
+            return 63;
+        return -1;
+    endfunction
+
+    // outputs expected after rising edge n of a calibration
+    function automatic logic [4:0] schedule(input int n);
+        int phase;
+        logic fb_expected, ref_expected, strobe_expected;
+        fb_expected = 1'b1;
+        ref_expected = 1'b0;
+        strobe_expected = 1'b0;
+        if (n >= 9 && n <= 56) begin
+            phase = (n - 9) % 8;
+            fb_expected = phase < 3;
+            ref_expected = phase >= 3;
+            strobe_expected = phase == 7;
+        end
+        return {fb_expected, ref_expected, strobe_expected, 1'(n <= 56), 1'(n > DONE_CYCLES)};
+    endfunction
+
+    task automatic release_reset;
+        @(negedge clk);
+        #(PERIOD * 0.3);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic assert_reset(input int cycles);
+        #(PERIOD * 0.3);
+        rst_n = 1'b0;
+        #1;
+        if ({code, half, fb_on, ref_on, strobe, done} !== {6'd32, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0})
+            fail($sformatf("reset state not entered at once, code %0d half %b fb %b ref %b strobe %b done %b",
+                           code, half, fb_on, ref_on, strobe, done));
+        repeat (cycles) @(posedge clk);
+    endtask
+
+    // one calibration from release, edge by edge, with hold cycles after done
+    task automatic calibrate(input string label, input int stop_edge);
+        logic [4:0] expected;
+        logic [5:0] held;
+        int done_edge;
+        int strobes;
+        int edges_at_done;
+        real residual;
+        int limit_code;
+
+        done_edge = 0;
+        strobes = 0;
+        overlaps = 0;
+        release_reset();
+
+        for (int n = 1; n <= 70; n++) begin
+            @(posedge clk);
+            #1;
+            if (n == stop_edge)
+                return;
+
+            if (^{code, half, fb_on, ref_on, strobe, done} === 1'bx)
+                fail($sformatf("%s edge %0d unknown output, code %b half %b fb %b ref %b strobe %b done %b",
+                               label, n, code, half, fb_on, ref_on, strobe, done));
+            expected = schedule(n);
+            if ({fb_on, ref_on, strobe, half, done} !== expected)
+                fail($sformatf("%s edge %0d fb ref strobe half done %b, expected %b",
+                               label, n, {fb_on, ref_on, strobe, half, done}, expected));
+
+            strobes += strobe;
+            if (done === 1'b1 && done_edge == 0) begin
+                done_edge = n;
+                held = code;
+                edges_at_done = gated_edges;
+            end
+            if (done_edge != 0 && code !== held)
+                fail($sformatf("%s code moved after done", label));
+        end
+
+        if (done_edge - 1 != DONE_CYCLES)
+            fail($sformatf("%s done after %0d cycles", label, done_edge - 1));
+        if (strobes != 6)
+            fail($sformatf("%s %0d strobes", label, strobes));
+        if (gated_edges != edges_at_done)
+            fail($sformatf("%s logic clock still running after done", label));
+        if (overlaps != 0)
+            fail($sformatf("%s fb_on and ref_on both high", label));
+
+        residual = offset_mv + ($itor(code) - 32.0) * step_mv;
+        limit_code = saturated_code(offset_mv, step_mv);
+        if (limit_code >= 0 ? code !== limit_code
+                            : residual > step_mv / 2.0 + MARGIN_MV || residual < -step_mv / 2.0 - MARGIN_MV)
+            fail($sformatf("%s offset %.2f mV step %.3f mV code %0d residual %.3f mV",
+                           label, offset_mv, step_mv, code, residual));
+    endtask
+
+    task automatic score;
+        if (errors == 0)
+            passed++;
+        else
+            failed++;
+        errors = 0;
+    endtask
+
+    real steps[3] = '{0.5, 0.475, 0.525};
+    int restart_edges[7] = '{3, 11, 14, 16, 40, 57, 64};
+
+    initial begin
+        assert_reset(3);
+        score();
+
+        // offset sweep at three step sizes
+        foreach (steps[s]) begin
+            step_mv = steps[s];
+            for (int i = -320; i <= 320; i++) begin
+                offset_mv = i * 0.05;
+                calibrate("sweep", 0);
+                assert_reset(2);
+                score();
+            end
+        end
+
+        // restart from reset asserted mid-sequence
+        step_mv = 0.5;
+        foreach (restart_edges[r]) begin
+            offset_mv = -7.3 + r * 2.1;
+            calibrate("restart", restart_edges[r]);
+            assert_reset(3);
+            calibrate($sformatf("restart at edge %0d", restart_edges[r]), 0);
+            assert_reset(2);
+            score();
+        end
+
+        $display("failures = %0d", failed);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1);
+        $finish;
+    end
+
+endmodule
