@@ -66,9 +66,11 @@ from ref_gate turns the dummy off after the gap and adds charge of the same sign
 Nonoverlap cells
 ----------------
 
-The nonoverlap block is built from kit cells only. fb_on passes through a chain of ten
-sg13g2_dlygate4sd3_1 cells. fb_gate is fb_on AND the delayed copy, so it falls at once and
-rises after the chain delay. ref_gate is ref_on AND the inverted delayed copy, so it rises only
+The nonoverlap block is built from kit cells and one kit RC. fb_on passes through a
+sg13g2_buf_1, an rppd of about 40 kohm into a cap_cmim of about 0.1 pF, and a second
+sg13g2_buf_1. fb_gate is fb_on AND the delayed copy, so it falls at once and rises after the
+delay. A first version used a chain of ten sg13g2_dlygate4sd3_1 cells, but with that chain the
+operating point of the whole buffer did not converge at ss_1p08V_m40C. ref_gate is ref_on AND the inverted delayed copy, so it rises only
 once the delayed fb_on has fallen. One chain therefore sets the gap in both directions. When
 both inputs are low at the end of calibration, both gates stay low.
 

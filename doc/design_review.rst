@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. A second review of
+the plan added S1 to S3. Each finding below names the failing case, its severity, the fix and
+the bench, row or run that covers it. A row name refers to signoff/buffer.toml or the locked
+limits it includes. Items covered by later work say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The polarity table gave inp to v1 as positive, which makes the follower a positive
+       loop that latches to a rail.
+     - blocks every row
+     - Table corrected (inp to v1 negative, inn to v1 positive). More units on trim_a raise
+       out, and out above vref clears the bit under trial.
+     - open_loop prints gain_sign (+1 from inp to out) at every corner. The top bench
+       converges to code 33 at the three corners instead of pinning at 0 or 63.
+   * - R2
+     - A sign-only binary search ends on the largest code whose output stays below vref and
+       leaves up to one whole step.
+     - blocks offset_trimmed
+     - A half-step cell feeds trim_b during the search and a dump node after done, so the held
+       code is the nearest one.
+     - The Icarus bench tests/logic/sar_logic_tb.sv sweeps the untrimmed offset over plus and
+       minus 16 mV in 0.05 mV steps at step sizes of 0.475, 0.5 and 0.525 mV and checks the
+       residual (row logic_bench). top.offset_mv on every mismatch sample (row
+       offset_trimmed).
+   * - R3
+     - A whole cycle of floating inn between s_fb opening and s_ref closing holds the
+       injected charge of s_fb and integrates it into a systematic error of several mV.
+     - blocks offset_trimmed and function
+     - Both switches change on the same clock edge through the nonoverlap block (gap of 2.7
+       to 5.1 ns), s_fb is 1 um by 0.13 um with a half-size dummy on inn driven by the
+       inverse of fb_gate.
+     - top prints switch_step_mv, the change of out minus vref 30 ns after s_ref closes in the
+       last three trials. The nonoverlap bench prints both gaps and inn_dip_mv.
+   * - R4
+     - A unit current copied from the constant-gm tail gives a PTAT step against a flat
+       threshold offset, so a held code drifts by more than 1 mV over temperature.
+     - blocks the offset in use
+     - The DAC reference ibias_dac is a constant-gm current corrected by a CTAT part, tuned
+       so that ibias_dac over gm1 stays flat.
+     - bias_tc prints the tracking at -40 and 85 C. held prints the trim step at -40, 27 and
+       85 C from the follower itself (see S1).
+   * - R5
+     - Calibration started on a settling bias takes a wrong first decision that cannot be
+       undone.
+     - blocks function when reset is released early
+     - rst_n stays low until vdd has been in range for 20 us, and the logic holds the loop
+       closed at the middle code for 8 cycles before the first trial (58 cycles in all).
+     - startup row at ramps of 0.1 and 100 us. The power-up top run (make powerup) is not
+       built yet and stands in signoff/pending.
+   * - R6
+     - With stage 2 at 20 uA the lower non-dominant pole lies near the UGB at 50 pF.
+     - blocks phase_margin
+     - Stage 2 runs near 60 uA (gm2 near 5 gm1 at typical).
+     - loop_gain at 1, 5, 20 and 50 pF at every corner (row phase_margin). open_loop prints
+       pole2_mhz, where the open-loop phase reaches -135 degrees.
+   * - R7
+     - mnf at gm/Id near 11 reaches its saturation knee at ff_1p32V_85C with vref at 0.25 V
+       and the output-stage gain collapses.
+     - blocks dc_gain
+     - mnf runs at gm/Id above 15. In this kit the NMOS output conductance at a drain
+       voltage near 0.3 V hardly falls with length, so the stage-1 mirror and stage 2 also
+       moved to l = 2 um for gain.
+     - open_loop at ff_1p32V_85C with vref 0.25 V (row dc_gain).
+   * - R8
+     - ss devices with bcs passives raise the UGB while the output current falls, which costs
+       phase margin.
+     - costs phase_margin
+     - Output devices sized for gm_out near 6 mS at typical.
+     - Not run yet. The crossing runs outside CI are listed in signoff/pending.
+   * - R9
+     - 66 top runs at a 1 ns step would take about 45 minutes in CI.
+     - costs the 30-minute aim
+     - The top bench starts from an operating point with reset held, steps at 10 ns with a
+       tmax of 100 ns and saves only measured nodes. The DAC steers each binary group through
+       one switch pair, so 63 unit sources need 14 switches.
+     - One top run took 59 s of CPU at tt_1p20V_27C without mismatch. The wall time of the
+       whole signoff run is recorded in the README.
+   * - R10
+     - The current budget was added up wrongly.
+     - cosmetic
+     - Budget corrected to 385 uA.
+     - top.idle_ua at tt_1p20V_27C (row quiescent_current).
+   * - S1
+     - A step that moves by 5% over temperature, times an offset near the end of the trim
+       range, drifts by more than the 0.25 mV budget when a code calibrated at one end of the
+       range is read at the other.
+     - blocks the offset in use
+     - The DAC reference was built from unit-sized devices, because a 0.5 um unit carries a
+       third more current per width than a wide reference, which set the step at 0.77 mV
+       with its own temperature slope.
+     - held prints drift_mv, the full-range drift from -40 to 85 C (row held_drift, 0.25 mV).
+       It holds at tt_1p20V_27C and ff_1p32V_85C and is missed at ss_1p08V_m40C, which stands
+       in signoff/pending.
+   * - S2
+     - The specification holds gain, bandwidth, phase margin and PSRR after extraction, while
+       the only configuration is of kind models and judges the schematic.
+     - blocks sign-off of the drawn core
+     - A configuration of kind analog for the core, with these rows at the same corners,
+       levels and loads, run on the extracted netlist.
+     - Comes with the drawn core. It stands in signoff/pending.
+   * - S3
+     - The phase-margin row can read well while an inner loop (bias-line or cc1 loop) is
+       unstable, so a closed loop can oscillate with no second crossover.
+     - blocks stability
+     - A small-step transient at every corner, level and load, with s_fb closed and with the
+       outer loop open, at a 1 ns step.
+     - step prints ringing_closed_pct and ringing_open_pct (rows stability_closed and
+       stability_open). A nulling resistor of twice its length made the closed loop
+       oscillate at ss_1p08V_m40C and 20 pF, and the row caught it.
