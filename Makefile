@@ -22,8 +22,12 @@ typical: build
 unit: build
 	tests/run_unit.sh
 
+# every configuration in signoff/, whole
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
 
 test: unit signoff
 

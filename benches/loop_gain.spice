@@ -29,17 +29,35 @@ iprobe vss out dc 0 ac 0
 .control
 op
 alter vprobe ac = 1
-ac dec 40 10 1g
+ac dec 200 10 1g
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 40 10 1g
+ac dec 200 10 1g
 let loop = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * ac2.v(out) - ac1.v(out) * ac2.i(vprobe)) + ac1.v(out) + ac2.i(vprobe)))
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac loop_lf_deg find loop_phase at=10
 meas ac crossover_hz when loop_db=0
-meas ac phase_at_crossover find loop_phase when loop_db=0
-let phase_margin_deg = 180 + phase_at_crossover
-print phase_margin_deg
+
+* margin at every 0 dB crossing, since a resonance can cross again above the first
+let margins = 180 + loop_phase
+let worst = 1e3
+let index = 1
+let points = length(loop_db)
+while index < points
+  if (loop_db[index - 1] ge 0) ne (loop_db[index] ge 0)
+    let share = loop_db[index - 1] / (loop_db[index - 1] - loop_db[index])
+    let here = margins[index - 1] + share * (margins[index] - margins[index - 1])
+    if here lt worst
+      let worst = here
+    end
+  end
+  let index = index + 1
+end
+* no crossing leaves no figure, so the row reads as not measured
+if worst lt 1e3
+  let phase_margin_deg = worst
+  print phase_margin_deg
+end
 .endc
 .end

@@ -22,17 +22,20 @@ xmp2 v2 ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * 6 x mbias
 
 * output stage
-xmn3 d3 v2 vss vss sg13_lv_nmos w=4u l=0.5u
-xmp3d d3 d3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xmn3 d3 v2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmp3d d3 d3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* about 40 uA keeps the d3 pole far above the bias-line loop; at 20 uA that loop
+* peaked above 0 dB near 70 MHz at ff_1p32V_85C with 1 to 5 pF
 xmp3 out d3 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
-* 12.5 x driver diode for 250 uA
+* 6.25 x driver diode
 xmnf out v1 vss vss sg13_lv_nmos w=280u l=1u ng=40
 * about 25 x the mirror current, sets the quiescent output current; l=1u keeps
 * its gate charge off v1, the shorter device carries about 0.55 x per square
 
 * compensation
 xcc1 c1 v1 cap_cmim w=42u l=42u
-xrc out c1 vss rppd w=1u l=8u b=0
+xrc out c1 vss rppd w=1u l=2u b=0
+* about 0.5 kohm; longer ones made the mnf loop through cc1 ring at light loads
 xcc2 v2 v1 cap_cmim w=30u l=30u
 xccb out ibias cap_cmim w=40u l=40u
 * ccb makes mp2 an inverting current buffer for out

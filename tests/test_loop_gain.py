@@ -36,6 +36,29 @@ def margin(gain, pole1, pole2):
     return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
 
 
+def worst_peaked_margin():
+    """Least margin over every crossing of the loop in tests/cases/loop_peaked.spice."""
+    resonance, quality = 50e6, 20
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        w0 = 2 * math.pi * resonance
+        return 10000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 100e6)) * (1 + s / (w0 * quality) + (s / w0) ** 2))
+
+    frequencies = [10 * 10 ** (step / 4000) for step in range(8 * 4000)]
+    margins, previous, phase, last = [], None, 0.0, 0.0
+    for frequency in frequencies:
+        value = loop(frequency)
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        phase += (angle - last + 180) % 360 - 180
+        last = angle
+        above = abs(value) >= 1
+        if previous is not None and above != previous:
+            margins.append(180 + phase)
+        previous = above
+    return min(margins), len(margins)
+
+
 def circuit(second_gain=10.0, inversions=3):
     text = (ROOT / "tests/cases/loop_known.spice").read_text()
     text = text.replace("g2 vss y x vss 1m", f"g2 vss y x vss {second_gain / 1e4:g}")
@@ -58,6 +81,12 @@ def main():
         measured = float(values.get("phase_margin_deg", "nan"))
         check(f"gain {100 * second_gain:g}: margin {measured:.2f} against {expected:.2f} deg", abs(measured - expected) < 0.5)
 
+    # a resonance above the first crossover sets the margin at its own crossings
+    expected, crossings = worst_peaked_margin()
+    values, log = run((ROOT / "tests/cases/loop_peaked.spice").read_text())
+    measured = float(values.get("phase_margin_deg", "nan"))
+    check(f"resonance, {crossings} crossings: margin {measured:.1f} against {expected:.1f} deg", abs(measured - expected) < 3)
+
     # a positive loop reads about 180 degrees away
     values, log = run(circuit(inversions=2))
     measured = float(values.get("phase_margin_deg", "nan"))
@@ -67,7 +96,7 @@ def main():
     values, log = run(circuit(second_gain=0.005))
     check("no crossover: no phase_margin_deg", "phase_margin_deg" not in values and "failed" in log)
 
-    print(f"{4 - len(failures)} passed, {len(failures)} failed")
+    print(f"{5 - len(failures)} passed, {len(failures)} failed")
     return 1 if failures else 0
 
 

@@ -1,0 +1,100 @@
+Amplifier and trim DAC
+======================
+
+Amplifier
+---------
+
+The amplifier has three stages. A PMOS pair (80 um by 1 um a side, eight fingers) with a 15 uA
+tail drives an NMOS mirror, whose output v1 drives the NMOS common source of stage 2 and the
+feed-forward NMOS mnf at the output. Stage 2 (mn2, about 60 uA) has the PMOS current source mp2
+as its load and drives stage 3, an NMOS into a PMOS diode that mirrors 12.5 times into the
+output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
+mbias, which the bias generator's ibias sink feeds with 10 uA. The node of that line is the
+port ibias.
+
+.. list-table:: Signs from node to node
+   :header-rows: 1
+
+   * - Path
+     - Sign
+     - Element
+   * - inp to v1
+     - negative
+     - stage 1, inn to v1 is positive
+   * - v1 to v2
+     - negative
+     - stage 2, cc2 from v2 to v1
+   * - v2 to out
+     - positive
+     - stage 3
+   * - v1 to out
+     - negative
+     - mnf, and cc1 with rc from out to v1
+   * - out to v2
+     - negative
+     - ccb from out to the bias line, through mp2
+
+The compensation is reverse nested Miller with a nulling resistor (cc1 in series with rc from
+out to v1, and cc2 from v2 to v1) plus bias-line compensation. The bias-line capacitor ccb runs
+from out to the diode-connected bias line, so a rise of out lifts the gate of mp2, which then
+sources less current into v2, and mp2 acts as an inverting current buffer. The tail sees the
+same ripple as a common-mode step, which the mirror rejects. The trim DAC has its own
+reference, so the bias line does not modulate the trim current.
+
+.. list-table:: Compensation
+   :header-rows: 1
+
+   * - Element
+     - Device
+     - Value
+   * - cc1
+     - cap_cmim 42 um by 42 um
+     - about 2.6 pF
+   * - rc
+     - rppd 1 um by 8 um
+     - about 2 kohm
+   * - cc2
+     - cap_cmim 30 um by 30 um
+     - about 1.4 pF
+   * - ccb
+     - cap_cmim 40 um by 40 um
+     - about 2.4 pF
+
+The mirror and mn2 are 2 um long because the NMOS output conductance of this kit at a drain
+voltage near 0.3 V hardly falls with length, and the mirror sets the stage-1 gain. mnf is 1 um
+long to keep its gate charge off v1. It carries about 0.55 times the current per square of a
+2 um device at the same gate voltage, which sets the quiescent output current near 220 uA at
+typical.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - supply
+   * - inp, inn
+     - non-inverting and inverting inputs (inp takes vref, inn the feedback)
+   * - out
+     - output
+   * - ibias
+     - bias line, fed by a 10 uA sink
+   * - d1, v1
+     - mirror input and output, where the trim DAC's trim_a and trim_b connect
+
+Trim DAC
+--------
+
+Sixty-three PMOS unit sources of 0.5 um by 10 um, each a separate instance so that each draws
+its own mismatch, form binary groups of 1 to 32 units. One PMOS pair for each group steers it
+to trim_a (d1) or trim_b (v1). Code c puts c units on trim_a and 63 minus c on trim_b, so a
+code step moves the differential current by two units. The reference is 46 unit-sized devices
+fed with ibias_dac (2 uA at typical), so a unit carries about 0.044 uA and a step is about
+0.5 mV at the input. A 64th unit, the half-step cell, feeds trim_b while half is high and a
+diode-connected dump node afterwards. The netlist is written by scripts/gen_trim_dac.py.
+
+The step measured by the held bench (the follower's output at codes 0 and 63) is 0.49 mV at
+tt_1p20V_27C, 0.55 mV at ss_1p08V_m40C and 0.46 mV at ff_1p32V_85C.

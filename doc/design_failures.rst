@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and fix. Figures are from the
+schematic with estimated wire loads, simulated through ``signoff sim`` at the corner named.
+
+Amplifier
+---------
+
+Low stage-1 gain from the NMOS mirror
+   The first open-loop run gave 29 dB from inp to v1 instead of about 40 dB. The mirror NMOS
+   had an output conductance of 6 uS at 9.5 uA (an early voltage near 1.5 V), eight times that
+   of the PMOS pair. In this kit the NMOS output conductance at a drain voltage near 0.3 V
+   falls only about twofold from l = 1 um to l = 4 um. The mirror and mn2 moved to l = 2 um,
+   which brought the open-loop gain at ff_1p32V_85C with vref at 0.25 V from 76.8 to 78.8 dB
+   in a scratch bench with ideal bias currents.
+   A cascoded mirror would need more headroom than v1 has at vref of 0.25 V.
+
+Offset read through a gigaohm loop resistor
+   The first open-loop bench closed the DC loop through 1 Gohm and showed 25 mV of offset. The
+   input pair's gate leakage (about 25 pA) flowed through that resistor. The bench now uses
+   10 Mohm.
+
+UGB at ss_1p08V_m40C with the real bias
+   With the constant-gm bias the pair current falls to 5 uA at ss_1p08V_m40C, and the UGB fell
+   to 5.1 MHz against the specification's 5 MHz. cc1 was reduced from 47 um to 42 um a side,
+   and the nulling resistor was lengthened from 4 um to 8 um to keep the phase margin
+   (56 degrees at 50 pF at that corner).
+
+Nulling resistor too long
+   A nulling resistor of 16 um made the closed loop oscillate at ss_1p08V_m40C with 20 pF, and
+   the phase margin read -19 degrees. The step bench showed ringing of 8,000 percent of the
+   step at the same point. 8 um is used.
+
+Trim DAC
+--------
+
+Step of 0.77 mV instead of 0.5 mV
+   The reference was one wide PMOS (20 um) and each unit 0.5 um wide. The narrow unit carried
+   0.067 uA instead of 0.05 uA, a third more current per width, so the step was 0.77 mV and
+   its temperature slope differed from the reference's. The reference is now 46 unit-sized
+   devices, and the step is 0.49 mV at tt_1p20V_27C and 0.46 to 0.55 mV over the corners.
+
+Calibration and top level
+-------------------------
+
+Operating point of the buffer at ss_1p08V_m40C
+   With a chain of ten sg13g2_dlygate4sd3_1 cells in the nonoverlap block, the operating point
+   of the whole buffer failed at ss_1p08V_m40C, while it converged with a chain of four
+   sg13g2_dlygate4sd2_1 cells and failed again with twenty. The delay is now one kit rppd of
+   about 40 kohm into a cap_cmim of about 0.1 pF between two kit buffers (gaps of 2.7 to
+   5.1 ns over the corners).
+
+Operating point of the top bench on mismatch samples
+   At ss_1p08V_m40C six of sixty mismatch runs stopped at the operating point. The digital
+   outputs of the co-simulated logic are zero before the logic first runs, so both switches
+   were open, inn floated and the amplifier sat open-loop. The top bench now starts from zero
+   with ``uic`` and reset held, and every sample converges.
+
+Kickback across unequal input impedances
+   Without an input filter, the comparator pair's turn-on charge put about 24 mV on inp (1 pF)
+   and 8 mV on inn (10 pF behind 20 kohm), and the comparator decided wrongly at -0.2 mV at
+   tt_1p20V_27C. Each input now reaches its gate through 20 kohm with 2 pF.
+
+Decision memory through the latch load
+   A NAND input presents a capacitance that depends on the state the SR latch holds, so the
+   previous decision loaded one StrongARM output more than the other. Kit inverters now buffer
+   both outputs before the latch.
+
+Bias generator
+--------------
+
+Wide PMOS fingers
+   The kit model gives far less current per micron for a PMOS finger wider than about 15 um
+   (one 30 um finger carried 1/12 of three 10 um fingers). Every matched PMOS in the bias
+   generator uses 10 um fingers.
+
+Supply dependence of ibias
+   ibias moved 16 percent over 1.08 to 1.32 V, because the core devices saw different drain
+   voltages. Replica-biased cascodes in the core and its copies brought this to about 1 percent.
+
+Tilt of the DAC reference at ff_1p32V_85C
+   The ratio ibias_dac over gm1 moved 4.6 percent at ff_1p32V_85C, because the mirror m10 sat
+   at a lower drain voltage than m9. Narrower fingers on m11 and a longer r2 (570 um) brought
+   it within 2.5 percent.
