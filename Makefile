@@ -38,11 +38,23 @@ powerup: build
 	    $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner -j 2 --out build/powerup/$$corner || exit 1; \
 	done 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/powerup.txt
 
-# cpu time of one top run on a mismatch sample at the cold corner, recorded in doc/runs
+# cpu time of the top run at the cold corner: the nominal run and two mismatch samples on one
+# core (signoff takes no single sample), recorded in doc/runs
 cputime: build
 	mkdir -p doc/runs
-	{ /usr/bin/time -f 'cpu_s = %U' $(SIGNOFF) sim $(CONFIG) top --corner ss_1p08V_m40C --at vref=0.35 --samples 1 --out build/cputime; } 2>&1 \
+	{ /usr/bin/time -f 'cpu_s_three_runs = %U' $(SIGNOFF) sim $(CONFIG) top --corner ss_1p08V_m40C --at vref=0.35 --samples 2 -j 1 --out build/cputime; } 2>&1 \
 	    | grep -v '^Not a sign-off' | tee doc/runs/cputime.txt
+
+# the specification's crossings outside the three corners, recorded in doc/runs
+CROSSINGS := ss_1p08V_m40C_bcs ff_1p08V_85C ss_1p08V_85C_wcs
+CROSSING_BENCHES := open_loop loop_gain step startup comparator nonoverlap held
+crossings: build
+	mkdir -p doc/runs
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner -j 4 --out build/crossings/$$corner.$$bench; \
+	    done; \
+	done 2>&1 | grep -E '^(row|SIGNOFF)' | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build

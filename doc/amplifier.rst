@@ -7,8 +7,8 @@ Amplifier
 The amplifier has three stages. A PMOS pair (80 um by 1 um a side, eight fingers) with a 15 uA
 tail drives an NMOS mirror, whose output v1 drives the NMOS common source of stage 2 and the
 feed-forward NMOS mnf at the output. Stage 2 (mn2, about 60 uA) has the PMOS current source mp2
-as its load and drives stage 3, an NMOS into a PMOS diode that mirrors 12.5 times into the
-output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
+as its load and drives stage 3, an NMOS (about 40 uA) into a PMOS diode that mirrors 6.25
+times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
 mbias, which the bias generator's ibias sink feeds with 10 uA. The node of that line is the
 port ibias.
 
@@ -51,14 +51,19 @@ reference, so the bias line does not modulate the trim current.
      - cap_cmim 42 um by 42 um
      - about 2.6 pF
    * - rc
-     - rppd 1 um by 8 um
-     - about 2 kohm
+     - rppd 1 um by 2 um
+     - about 0.5 kohm
    * - cc2
      - cap_cmim 30 um by 30 um
      - about 1.4 pF
    * - ccb
      - cap_cmim 40 um by 40 um
      - about 2.4 pF
+
+The nulling resistor is kept small and the stage-3 driver fast because two loops inside the
+amplifier ring at light loads otherwise. Through cc1 and rc, mnf sees out through rc into the
+large capacitance of v1, and the bias-line loop runs through the d3 mirror (see the design
+failures).
 
 The mirror and mn2 are 2 um long because the NMOS output conductance of this kit at a drain
 voltage near 0.3 V hardly falls with length, and the mirror sets the stage-1 gain. mnf is 1 um

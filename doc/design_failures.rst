@@ -23,14 +23,25 @@ Offset read through a gigaohm loop resistor
 
 UGB at ss_1p08V_m40C with the real bias
    With the constant-gm bias the pair current falls to 5 uA at ss_1p08V_m40C, and the UGB fell
-   to 5.1 MHz against the specification's 5 MHz. cc1 was reduced from 47 um to 42 um a side,
-   and the nulling resistor was lengthened from 4 um to 8 um to keep the phase margin
-   (56 degrees at 50 pF at that corner).
+   to 5.1 MHz against the specification's 5 MHz. cc1 was reduced from 47 um to 42 um a side.
 
-Nulling resistor too long
-   A nulling resistor of 16 um made the closed loop oscillate at ss_1p08V_m40C with 20 pF, and
-   the phase margin read -19 degrees. The step bench showed ringing of 8,000 percent of the
-   step at the same point. 8 um is used.
+Oscillation at light loads
+   With a nulling resistor of 8 um (about 2 kohm) and a 20 uA stage-3 driver, the follower
+   oscillated near 47 MHz with 1 and 5 pF at every corner, while the phase margin read 80 to
+   88 degrees. The step bench showed ringing of 13,000 to 49,000 percent of a 1 mV step. Two
+   loops inside the amplifier were to blame. Through cc1 and rc, mnf sees out through rc into
+   the large capacitance of v1, which makes the output inductive at light loads. The
+   bias-line loop through ccb, mp2, v2 and the d3 mirror peaked above 0 dB near 70 MHz at
+   ff_1p32V_85C. The nulling resistor is now 2 um long (about 0.5 kohm), and the stage-3
+   driver carries about 40 uA with a mirror ratio of 6.25, which moves the d3 pole up. A
+   resistor in series with ccb made the peak worse, and a smaller ccb cost 6 degrees at 50 pF.
+   The phase margin is now 53.6 degrees or more over all loads and corners.
+
+Phase margin taken at the first crossing only
+   The loop-gain bench read the margin where the loop first fell through 0 dB, so a resonance
+   that crossed 0 dB again higher up went unseen. The bench now takes the least margin over
+   every crossing at 200 points a decade, and gives no figure when the loop never crosses.
+   tests/test_loop_gain.py holds it to a loop with a resonance of known margin.
 
 Trim DAC
 --------
@@ -40,6 +51,20 @@ Step of 0.77 mV instead of 0.5 mV
    0.067 uA instead of 0.05 uA, a third more current per width, so the step was 0.77 mV and
    its temperature slope differed from the reference's. The reference is now 46 unit-sized
    devices, and the step is 0.49 mV at tt_1p20V_27C and 0.46 to 0.55 mV over the corners.
+
+Drift of a held code at ss_1p08V_m40C
+   The row held_drift asks that a code at full trim move by at most 0.25 mV between -40 and
+   85 C. Attempt 1 built the DAC reference from unit-sized devices (above), which brought the
+   drift from 1.17 mV to 0.16 mV at tt_1p20V_27C and 0.24 mV at ff_1p32V_85C. At
+   ss_1p08V_m40C it is 0.40 mV, with the step 2.5 percent smaller at 85 C than at -40 C,
+   while the bias bench's replica of ibias_dac over gm1 moves by only 1.1 percent there. The
+   difference lies in the amplifier (the DAC current shares the mirror with the pair), and no
+   further attempt has been made yet. The row stands in signoff/pending.
+
+Phase margin at ss devices with bcs passives
+   make crossings at ss_1p08V_m40C_bcs gave a phase margin of 46.9 degrees at 50 pF with vref
+   at 0.35 V, with the UGB at 8.2 MHz against 5.7 MHz at ss_1p08V_m40C. This is the case of
+   the design review's R8. No fix has been tried yet, and it stands in signoff/pending.
 
 Calibration and top level
 -------------------------

@@ -76,16 +76,20 @@ limits it includes. Items covered by later work say so.
      - ss devices with bcs passives raise the UGB while the output current falls, which costs
        phase margin.
      - costs phase_margin
-     - Output devices sized for gm_out near 6 mS at typical.
-     - Not run yet. The crossing runs outside CI are listed in signoff/pending.
+     - Output devices sized for gm_out near 6 mS at typical. Not yet mended.
+     - make crossings (sweeps/crossings.toml, corner ss_1p08V_m40C_bcs). The case held: 46.9
+       degrees at 50 pF with vref at 0.35 V. It stands in signoff/pending.
    * - R9
      - 66 top runs at a 1 ns step would take about 45 minutes in CI.
      - costs the 30-minute aim
-     - The top bench starts from an operating point with reset held, steps at 10 ns with a
-       tmax of 100 ns and saves only measured nodes. The DAC steers each binary group through
-       one switch pair, so 63 unit sources need 14 switches.
-     - One top run took 59 s of CPU at tt_1p20V_27C without mismatch. The wall time of the
-       whole signoff run is recorded in the README.
+     - The top bench starts from zero with reset held (an operating point found before the
+       co-simulated logic has run has both switches open and failed on some mismatch
+       samples), steps at 10 ns with a tmax of 100 ns and saves only measured nodes. The DAC
+       steers each binary group through one switch pair, so 63 unit sources need 14
+       switches.
+     - make cputime records the CPU time of one top run on a mismatch sample at
+       ss_1p08V_m40C in doc/runs/cputime.txt. The wall time of the whole signoff run is
+       recorded in the README.
    * - R10
      - The current budget was added up wrongly.
      - cosmetic
@@ -115,6 +119,7 @@ limits it includes. Items covered by later work say so.
      - blocks stability
      - A small-step transient at every corner, level and load, with s_fb closed and with the
        outer loop open, at a 1 ns step.
-     - step prints ringing_closed_pct and ringing_open_pct (rows stability_closed and
-       stability_open). A nulling resistor of twice its length made the closed loop
-       oscillate at ss_1p08V_m40C and 20 pF, and the row caught it.
+     - The case held. The first cut oscillated near 47 MHz at 1 and 5 pF while the margin read
+       80 degrees or more (see the design failures). step prints ringing_closed_pct and
+       ringing_open_pct (rows stability_closed and stability_open), and loop_gain now takes
+       the least margin over every 0 dB crossing.
