@@ -205,7 +205,7 @@ and kick_inp_mv was 0.7. Eight mismatch samples at tt_1p20V_27C gave offsets fro
 +5.11 mV (sigma 2.2 mV), so resolve_pos and resolve_neg hold only without mismatch. Divided by
 the integration gain of about 125, the largest of these is 0.04 mV at the amplifier input.
 
-.. list-table:: Nonoverlap and switch
+.. list-table:: Nonoverlap and switch, from the sign-off run of this version
    :header-rows: 1
 
    * - Corner
@@ -214,22 +214,22 @@ the integration gain of about 125, the largest of these is 0.04 mV at the amplif
      - ron_fb_kohm
      - inn_dip_mv
    * - tt_1p20V_27C
-     - 3.64
-     - 3.50
+     - 3.45
+     - 3.61
      - 1.72
-     - 0.65
+     - 0.68
    * - ss_1p08V_m40C
-     - 4.74
-     - 4.37
+     - 4.89
+     - 5.08
      - 4.93
-     - 0.46
+     - 0.44
    * - ff_1p32V_85C
-     - 3.08
-     - 3.04
+     - 2.74
+     - 2.82
      - 1.13
-     - 1.06
+     - 0.97
 
-ref_gate stayed below 1.3 mV after both inputs went low at every corner.
+ref_gate stayed below 0.6 mV after both inputs went low at every corner.
 
 Limits
 ------

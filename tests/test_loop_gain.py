@@ -8,6 +8,8 @@ import subprocess
 import sys
 import tempfile
 
+from tally import Tally
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -68,12 +70,8 @@ def circuit(second_gain=10.0, inversions=3):
 
 
 def main():
-    failures = []
-
-    def check(name, good):
-        print(("pass " if good else "FAIL ") + name)
-        if not good:
-            failures.append(name)
+    tally = Tally()
+    check = tally.check
 
     for second_gain in (10.0, 20.0):
         expected = margin(100 * second_gain, 1e3, 1e6)
@@ -96,8 +94,7 @@ def main():
     values, log = run(circuit(second_gain=0.005))
     check("no crossover: no phase_margin_deg", "phase_margin_deg" not in values and "failed" in log)
 
-    print(f"{5 - len(failures)} passed, {len(failures)} failed")
-    return 1 if failures else 0
+    return tally.close()
 
 
 if __name__ == "__main__":

@@ -8,16 +8,14 @@ import subprocess
 import sys
 import tempfile
 
+from tally import Tally
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def main():
-    failures = []
-
-    def check(name, good):
-        print(("pass " if good else "FAIL ") + name)
-        if not good:
-            failures.append(name)
+    tally = Tally()
+    check = tally.check
 
     with tempfile.TemporaryDirectory() as folder:
         fresh = pathlib.Path(folder, "trim_dac.spice")
@@ -32,8 +30,7 @@ def main():
     check("one steering pair for each bit", sorted(steering) == [str(bit) for bit in range(6)])
     check("no m= on a unit", not re.search(r"(?m)^xu.*\bm=", text))
 
-    print(f"{5 - len(failures)} passed, {len(failures)} failed")
-    return 1 if failures else 0
+    return tally.close()
 
 
 if __name__ == "__main__":

@@ -81,7 +81,12 @@ logic, then `signoff run` on each configuration in signoff/:
     make test
 
 `make powerup`, `make cputime` and `make crossings` run the longer sweeps outside CI and write
-their results to doc/runs/.
+their results to doc/runs/. scripts/plot_datasheet.py redraws the plots in doc/plots from fresh
+runs at tt_1p20V_27C and needs matplotlib from PyPI.
+
+![calibration at typical](doc/plots/calibration.png)
+
+![loop gain at typical](doc/plots/loop_gain.png)
 
 ## Tools
 
