@@ -35,7 +35,7 @@ test: unit signoff
 powerup: build
 	mkdir -p doc/runs
 	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner -j 2 --out build/powerup/$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner --at ramp_us=0.1,100 -j 2 --out build/powerup/$$corner || exit 1; \
 	done 2>&1 | grep -v '^Not a sign-off' | tee doc/runs/powerup.txt
 
 # cpu time of the top run at the cold corner: the nominal run and two mismatch samples on one

@@ -28,10 +28,10 @@ let last = length(time) - 1
 let threshold = v(vdd)[last] / 2
 let error = v(out) - v(vref)
 
-* cycles from reset release to done
+* whole clock cycles from reset release to done; release falls less than a cycle before edge 1
 meas tran release_at when v(rst_n)=$&threshold rise=1
 meas tran done_at when v(done)=$&threshold rise=1
-let cal_cycles = floor((done_at - release_at) / 1u + 0.5)
+let cal_cycles = floor((done_at - release_at) / 1u)
 
 * held level over the 5 us after done
 let hold_from = done_at + 0.5u

@@ -26,10 +26,10 @@ let error = v(out) - v(vref)
 meas tran untrimmed avg error from=8u to=10u
 let offset_untrimmed_mv = untrimmed * 1e3
 
-* cycles from reset release to done
+* whole clock cycles from reset release to done; release falls less than a cycle before edge 1
 meas tran release when v(rst_n)=$&threshold rise=1
 meas tran done_at when v(done)=$&threshold rise=1
-let cal_cycles = floor((done_at - release) / 1u + 0.5)
+let cal_cycles = floor((done_at - release) / 1u)
 
 * held level and supply current over the 5 us after done
 let hold_from = done_at + 0.5u

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. A second review of
-the plan added S1 to S3. Each finding below names the failing case, its severity, the fix and
-the bench, row or run that covers it. A row name refers to signoff/buffer.toml or the locked
+The table keeps the failing cases found in the plan before design work (R1 to R10) and in a
+second reading of the plan (S1 to S3). Each names the case, its severity, the fix and the
+bench, row or run that covers it. A row name refers to signoff/buffer.toml or the locked
 limits it includes. Items covered by later work say so.
 
 .. list-table::
@@ -56,8 +56,10 @@ limits it includes. Items covered by later work say so.
      - blocks function when reset is released early
      - rst_n stays low until vdd has been in range for 20 us, and the logic holds the loop
        closed at the middle code for 8 cycles before the first trial (58 cycles in all).
-     - startup row at ramps of 0.1 and 100 us. The power-up top run (make powerup) is not
-       built yet and stands in signoff/pending.
+     - startup row at ramps of 0.1 and 100 us. make powerup runs the whole buffer with its
+       logic from a supply ramp of 0.1 and 100 us, with reset released 20 us after vdd is in
+       range, at the three corners (doc/runs/powerup.txt): 58 cycles and at most 0.22 mV of
+       error in every run.
    * - R6
      - With stage 2 at 20 uA the lower non-dominant pole lies near the UGB at 50 pF.
      - blocks phase_margin
@@ -87,9 +89,9 @@ limits it includes. Items covered by later work say so.
        samples), steps at 10 ns with a tmax of 100 ns and saves only measured nodes. The DAC
        steers each binary group through one switch pair, so 63 unit sources need 14
        switches.
-     - make cputime records the CPU time of one top run on a mismatch sample at
-       ss_1p08V_m40C in doc/runs/cputime.txt. The wall time of the whole signoff run is
-       recorded in the README.
+     - make cputime records the CPU time of the top bench at ss_1p08V_m40C in
+       doc/runs/cputime.txt: 246 s for the nominal run and two mismatch samples, about 82 s a
+       run. The wall time of the whole signoff run is recorded in the README.
    * - R10
      - The current budget was added up wrongly.
      - cosmetic
