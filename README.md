@@ -66,8 +66,8 @@ tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both levels and the loads each row
 The rows from the sign of the gain onward are the project's own, beside the locked ones. The logic
 bench runs around a behavioural stand-in of the buffer (the untrimmed offset plus the code
 times the step), because the real-number model is not built yet. Rows that are not met, and
-parts that are not built yet, stand in signoff/pending. The whole signoff run took 13 min 47 s
-of wall time on 8 cores (101 min of CPU).
+parts that are not built yet, stand in signoff/pending. The whole of .ci/run on a clean clone took 12 min 11 s
+of wall time on 8 cores (88 min of CPU), with 702 s in the spec check.
 
 ## Commands
 
@@ -104,5 +104,6 @@ SIGNOFF OPEN or SIGNOFF FAIL.
 | rtl | the calibration logic in SystemVerilog |
 | benches | ngspice decks that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |
+| sweeps | a configuration with the crossing corners, for make crossings only |
 | tests | unit tests, test cases and planted faults |
-| doc | design notes, the review table, design failures and recorded runs |
+| doc | design notes, the review table (design_review.rst), design failures, recorded runs and plots |
