@@ -54,14 +54,11 @@ meas tran before4 find error at=53.49u
 meas tran after4 find error at=53.53u
 meas tran before5 find error at=61.49u
 meas tran after5 find error at=61.53u
-let steps = vector(6)
-let steps[0] = abs(after0 - before0)
-let steps[1] = abs(after1 - before1)
-let steps[2] = abs(after2 - before2)
-let steps[3] = abs(after3 - before3)
-let steps[4] = abs(after4 - before4)
-let steps[5] = abs(after5 - before5)
-let switch_step_mv = 1e3 * vecmax(steps[3, 5])
+let steps = vector(3)
+let steps[0] = abs(after3 - before3)
+let steps[1] = abs(after4 - before4)
+let steps[2] = abs(after5 - before5)
+let switch_step_mv = 1e3 * vecmax(steps)
 
 let last = length(time) - 1
 let code_final = 32 * (v(code5)[last] gt threshold) + 16 * (v(code4)[last] gt threshold)
