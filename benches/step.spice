@@ -3,14 +3,14 @@ small-step response of the core, outer loop closed and open
 .include ../circuits/bias.spice
 .include ../circuits/cal_switch.spice
 .param vref=0.3 cload=50p
-.param step=1m
 
 * supplies
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* level steps by 1 mV at 1 us through the receiver's source impedance
-vlevel level 0 pwl(0 {vref} 1u {vref} 1.001u {vref + step})
+* level steps by 1 mV at 1 us through the receiver's source impedance; the closed-loop
+* figure below divides by the same 1 mV
+vlevel level 0 pwl(0 {vref} 1u {vref} 1.001u {vref + 1m})
 rsrc level vref 20k
 cpin vref vss 10p
 
@@ -22,7 +22,7 @@ xsref vss lo vref inn cal_switch
 cl out vss {cload}
 
 * open: s_fb off, dc loop through a large rc as in the open-loop bench, 10 uV step
-vlevel_open level_open 0 pwl(0 {vref} 1u {vref} 1.001u {vref + step / 100})
+vlevel_open level_open 0 pwl(0 {vref} 1u {vref} 1.001u {vref + 10u})
 rsrc_open level_open vref_open 20k
 cpin_open vref_open vss 10p
 xbias_open vdd vss ibias_open ibias_dac_open bias

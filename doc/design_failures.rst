@@ -82,6 +82,12 @@ Operating point of the top bench on mismatch samples
    were open, inn floated and the amplifier sat open-loop. The top bench now starts from zero
    with ``uic`` and reset held, and every sample converges.
 
+Calibration cycles rounded up
+   The top and power-up benches first rounded the time from reset release to done to whole
+   microseconds. With reset released 0.5 us before an edge, as in the power-up runs, that read
+   59 cycles for the same 58-cycle sequence. Both benches now count whole cycles (the time
+   rounded down), since release always falls less than one cycle before the first edge.
+
 Kickback across unequal input impedances
    Without an input filter, the comparator pair's turn-on charge put about 24 mV on inp (1 pF)
    and 8 mV on inn (10 pF behind 20 kohm), and the comparator decided wrongly at -0.2 mV at
