@@ -33,11 +33,12 @@ xmnf out v1 vss vss sg13_lv_nmos w=280u l=1u ng=40
 * its gate charge off v1, the shorter device carries about 0.55 x per square
 
 * compensation
-xcc1 c1 v1 cap_cmim w=42u l=42u
+* top plates on v1 and the bias line, bottom plates on the low-impedance side
+xcc1 v1 c1 cap_cmim w=42u l=42u
 xrc out c1 vss rppd w=1u l=2u b=0
 * about 0.5 kohm; longer ones made the mnf loop through cc1 ring at light loads
-xcc2 v2 v1 cap_cmim w=30u l=30u
-xccb out ibias cap_cmim w=40u l=40u
+xcc2 v1 v2 cap_cmim w=30u l=30u
+xccb ibias out cap_cmim w=40u l=40u
 * ccb makes mp2 an inverting current buffer for out
 
 * wire loads
