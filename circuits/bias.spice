@@ -34,18 +34,19 @@ xmoc ibias casn mo vss sg13_lv_nmos w=16u l=1u ng=4
 xmy yd vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmyc ctat casp yd yd sg13_lv_pmos w=10u l=1u
 xm9 ctat ctat vss vss sg13_lv_nmos w=12u l=2u ng=12 $ weak inversion, ctat vgs
-xr2 ctat vss vss rppd w=0.5u l=570u $ ptat and ctat balance
+xr2 ctat vss vss rppd w=0.5u l=360u $ ptat and ctat balance, m9 keeps 0.35 uA at ss, cold
 
 * mix
-* m10 is 11/12 of m9, so mix gets 1/12 of the core copy (ptat) and 11/12 of vgs/r2 (ctat), set for a flat ibias_dac/gm1
+* m10 is 10/12 of m9, so mix gets 1/6 of the core copy (ptat) and 5/6 of vgs/r2 (ctat), set for a flat ibias_dac/gm1.
+* at 11/12 the mix was a small difference, and the corner shift of the drain of m10 against m9 tilted it
 xmz zd vp vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmzc mix casp zd zd sg13_lv_pmos w=10u l=1u
-xm10 mix ctat vss vss sg13_lv_nmos w=11u l=2u ng=11 $ 11/12 of m9
-xm11 mix mix vss vss sg13_lv_nmos w=6u l=2u ng=6 $ keeps mix near ctat
+xm10 mix ctat vss vss sg13_lv_nmos w=10u l=2u ng=10 $ 10/12 of m9
+xm11 mix mix vss vss sg13_lv_nmos w=5u l=2u ng=5 $ sets mix, and so the drain of m10, 10 to 70 mV above ctat
 
-* ibias_dac sink, 2x mix
-xm12 m12d mix vss vss sg13_lv_nmos w=12u l=2u ng=12 $ 2x m11 for 2 uA
-xm12c ibias_dac casn m12d vss sg13_lv_nmos w=12u l=1u ng=12
+* ibias_dac sink, 1.4x mix
+xm12 m12d mix vss vss sg13_lv_nmos w=7u l=2u ng=7 $ 7/5 of m11 for 2 uA
+xm12c ibias_dac casn m12d vss sg13_lv_nmos w=7u l=1u ng=7
 
 * wire load
 xcw_vp vp vss cparasitic c=10f
