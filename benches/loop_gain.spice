@@ -59,5 +59,25 @@ if worst lt 1e3
   let phase_margin_deg = worst
   print phase_margin_deg
 end
+
+* gain margin wherever the loop crosses the negative real axis, which holds for any phase wrap
+let re_loop = real(loop)
+let im_loop = imag(loop)
+let worst_gain = 1e3
+let index = 1
+while index < points
+  if ((im_loop[index - 1] ge 0) ne (im_loop[index] ge 0)) and (re_loop[index] lt 0)
+    let share = im_loop[index - 1] / (im_loop[index - 1] - im_loop[index])
+    let here = -(loop_db[index - 1] + share * (loop_db[index] - loop_db[index - 1]))
+    if here lt worst_gain
+      let worst_gain = here
+    end
+  end
+  let index = index + 1
+end
+if worst_gain lt 1e3
+  let gain_margin_db = worst_gain
+  print gain_margin_db
+end
 .endc
 .end

@@ -26,25 +26,23 @@ xmn3 d3 v2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 xmp3d d3 d3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * about 40 uA keeps the d3 pole far above the bias-line loop; at 20 uA that loop
 * peaked above 0 dB near 70 MHz at ff_1p32V_85C with 1 to 5 pF
-xmp3 out d3 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
-* 6.25 x driver diode
-xmnf out v1 vss vss sg13_lv_nmos w=280u l=1u ng=40
-* about 25 x the mirror current, sets the quiescent output current; l=1u keeps
-* its gate charge off v1, the shorter device carries about 0.55 x per square
+xmp3 out d3 vdd vdd sg13_lv_pmos w=170u l=0.5u ng=34
+* 10.6 x driver diode
+xmnf out v1 vss vss sg13_lv_nmos w=476u l=1u ng=68
+* about 33 x the mirror current at typical, sets the quiescent output current;
+* l=1u keeps its gate charge off v1. The ratio to the l=2u mirror falls to half
+* at -40 C, so the width is set for about 6.5 mS of output gm at ss, -40 C, bcs
 
 * compensation
 * top plates on v1 and the bias line, bottom plates on the low-impedance side
-xcc1 v1 c1 cap_cmim w=42u l=42u
+xcc1 v1 c1 cap_cmim w=40u l=40u
 xrc out c1 vss rppd w=1u l=2u b=0
 * about 0.5 kohm; longer ones made the mnf loop through cc1 ring at light loads
-xcc2 v1 v2 cap_cmim w=30u l=30u
+xcc2 v1 c2 cap_cmim w=30u l=30u
+xr2 v2 c2 vss rppd w=1u l=14u b=0
+* about 3.5 kohm; damps the feed-forward from v1 through cc2 into stage 3, which
+* resonated with the output near 80 MHz at 1 pF; above about 20u the inner loop loses cc2
 xccb ibias out cap_cmim w=40u l=40u
 * ccb makes mp2 an inverting current buffer for out
-
-* wire loads
-xcw_v1 v1 vss cparasitic c=20f
-xcw_v2 v2 vss cparasitic c=15f
-xcw_d1 d1 vss cparasitic c=15f
-xcw_out out vss cparasitic c=30f
 
 .ends amplifier

@@ -30,11 +30,6 @@ xsh vdd half_n half group_half trim_b dump dac_steer
 xmdump dump dump vss vss sg13_lv_nmos w=0.5u l=1u
 * diode holds the dump node near the trim nodes, so the unit sees the same drop
 
-* wire loads
-xcw_ref ibias_dac vss cparasitic c=40f
-xcw_a trim_a vss cparasitic c=30f
-xcw_b trim_b vss cparasitic c=30f
-
 .ends trim_dac
 """
 

@@ -38,16 +38,36 @@ def margin(gain, pole1, pole2):
     return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
 
 
+def peaked_loop(frequency):
+    """The loop of tests/cases/loop_peaked.spice."""
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * 50e6
+    return 10000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 100e6)) * (1 + s / (w0 * 20) + (s / w0) ** 2))
+
+
+def three_pole_loop(frequency, third_pole):
+    s = 2j * math.pi * frequency
+    return 1000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 1e6)) * (1 + s / (2 * math.pi * third_pole)))
+
+
+FREQUENCIES = [10 * 10 ** (step / 4000) for step in range(8 * 4000)]
+
+
+def least_gain_margin(loop):
+    """Least of -20 log |loop| where the loop crosses the negative real axis, and the count of crossings."""
+    margins, previous = [], loop(FREQUENCIES[0])
+    for frequency in FREQUENCIES[1:]:
+        value = loop(frequency)
+        if (value.imag >= 0) != (previous.imag >= 0) and value.real < 0:
+            margins.append(-20 * math.log10(abs(value)))
+        previous = value
+    return min(margins), len(margins)
+
+
 def worst_peaked_margin():
     """Least margin over every crossing of the loop in tests/cases/loop_peaked.spice."""
-    resonance, quality = 50e6, 20
-
-    def loop(frequency):
-        s = 2j * math.pi * frequency
-        w0 = 2 * math.pi * resonance
-        return 10000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 100e6)) * (1 + s / (w0 * quality) + (s / w0) ** 2))
-
-    frequencies = [10 * 10 ** (step / 4000) for step in range(8 * 4000)]
+    loop = peaked_loop
+    frequencies = FREQUENCIES
     margins, previous, phase, last = [], None, 0.0, 0.0
     for frequency in frequencies:
         value = loop(frequency)
@@ -61,11 +81,14 @@ def worst_peaked_margin():
     return min(margins), len(margins)
 
 
-def circuit(second_gain=10.0, inversions=3):
+def circuit(second_gain=10.0, inversions=3, third_pole=None):
     text = (ROOT / "tests/cases/loop_known.spice").read_text()
     text = text.replace("g2 vss y x vss 1m", f"g2 vss y x vss {second_gain / 1e4:g}")
     if inversions == 2:
         text = text.replace("e3 out vss y vss -1", "e3 out vss y vss 1")
+    if third_pole:
+        capacitance = 1 / (2 * math.pi * 1e3 * third_pole)
+        text = text.replace("e3 out vss y vss -1", f"e3 w vss y vss -1\nr3 w out 1k\nc3 out vss {capacitance:.6g}")
     return text
 
 
@@ -89,6 +112,24 @@ def main():
     values, log = run(circuit(inversions=2))
     measured = float(values.get("phase_margin_deg", "nan"))
     check(f"positive loop: margin {measured:.1f} deg is not a pass", not 40 < measured < 80)
+
+    # gain margin where the phase of a three-pole loop reaches -180 degrees
+    for third_pole in (3e6, 10e6):
+        expected, crossings = least_gain_margin(lambda frequency: three_pole_loop(frequency, third_pole))
+        values, log = run(circuit(third_pole=third_pole))
+        measured = float(values.get("gain_margin_db", "nan"))
+        check(f"third pole {third_pole:g} Hz: gain margin {measured:.2f} against {expected:.2f} dB", abs(measured - expected) < 0.2)
+
+    # a resonance sets the gain margin at the least of its crossings of the negative axis
+    expected, crossings = least_gain_margin(peaked_loop)
+    values, log = run((ROOT / "tests/cases/loop_peaked.spice").read_text())
+    measured = float(values.get("gain_margin_db", "nan"))
+    check(f"resonance, {crossings} axis crossings: gain margin {measured:.2f} against {expected:.2f} dB",
+          abs(measured - expected) < 0.5)
+
+    # two poles never reach -180 degrees, so no gain margin is printed
+    values, log = run(circuit())
+    check("two poles: no gain_margin_db", "gain_margin_db" not in values)
 
     # a loop that never reaches 0 dB leaves no figure
     values, log = run(circuit(second_gain=0.005))
