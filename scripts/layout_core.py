@@ -1,0 +1,635 @@
+import math
+import os
+
+import klayout.db as db
+
+# device sizes: total w, l, ng (um), as in circuits/amplifier.spice and circuits/trim_dac.spice
+SIZES = {
+    "mbias": (8, 2, 2),
+    "mtail": (12, 2, 3),
+    "min": (80, 1, 8),
+    "md1": (12, 2, 2),
+    "mn2": (96, 2, 8),
+    "mp2": (48, 2, 8),
+    "mn3": (8, 0.5, 2),
+    "mp3d": (16, 0.5, 4),
+    "mp3": (170, 0.5, 34),
+    "mnf": (476, 1, 68),
+    "switch": (0.5, 0.13, 1),
+    "mdump": (0.5, 1, 1),
+    "unit": (0.5, 10, 1),
+}
+RC = (1, 2)
+R2 = (1, 14)
+MIMS = {"ccb": 40, "cc2": 30, "cc1": 40}
+REF_UNITS = 46
+DAC_COLUMNS = 5
+
+GDS = "build/gds/core.gds"
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19, "Via2": 29,
+    "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
+    "TopMetal1": 126,
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+core = layout.create_cell("core")
+
+
+# drawing helpers
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def rect(layer, x1, y1, x2, y2, purpose=0):
+    index = layout.layer(LAYERS[layer], purpose)
+    core.shapes(index).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def hline(layer, x1, x2, y, width):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(layer, x, y1, y2, width):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(layer, x, y, text):
+    rect(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, purpose=2)
+    core.shapes(layout.layer(LAYERS[layer], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, x, y, rotation=0):
+    transform = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    core.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+
+def via(x, y, bottom, top, columns=1, rows=1):
+    """The kit's via stack; between routing metals the middle landings get pads of minimum area."""
+    place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
+    if bottom in METALS and top in METALS:
+        for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def tap_bar(kind, x1, y1, x2, y2):
+    place(pcell(kind, w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
+
+
+def guard_ring(kind, x1, y1, x2, y2, width=1.0):
+    """Four tap bars whose outer edge is the box given, joined in first metal."""
+    tap_bar(kind, x1, y1, x2, y1 + width)
+    tap_bar(kind, x1, y2 - width, x2, y2)
+    for x in (x1, x2 - width):
+        side_bar(kind, x, y1 + width, x + width, y2 - width)
+    for x in (x1, x2 - width):
+        rect("Metal1", x + 0.08, y1 + 0.08, x + width - 0.08, y2 - 0.08)
+    for y in (y1, y2 - width):
+        rect("Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + width - 0.08)
+
+
+def side_bar(kind, x1, y1, x2, y2, gap=0.3):
+    """A vertical tap bar between two horizontal ones; its contacts would come too close to theirs, so it
+    stops short and the diffusion between is filled in."""
+    tap_bar(kind, x1, y1 + gap, x2, y2 - gap)
+    for y in (y1, y2 - gap):
+        rect("Activ", x1, y, x2, y + gap)
+        if kind == "ptap1":
+            rect("pSD", x1 - 0.03, y, x2 + 0.03, y + gap)
+
+
+class Mos:
+    """A row of fingers from the kit's PCell, whose strips and gates are wired here."""
+
+    def __init__(self, kind, x, y, finger_width, length, fingers):
+        self.x, self.y, self.l = x, y, length
+        self.pitch = length + 0.38
+        self.width = fingers * self.pitch + 0.3
+        self.top = y + finger_width
+        self.right = x + self.width
+        place(pcell(kind, w=um(finger_width * fingers), l=um(length), ng=str(fingers)), x, y)
+
+    def strip(self, k):
+        return self.x + 0.15 + k * self.pitch
+
+    def gate(self, k):
+        return self.x + 0.34 + self.l / 2 + k * self.pitch
+
+    def gate_bar(self, fingers, side, extend=(0, 0)):
+        """Joins the gates of the fingers in poly and first metal above or below the row; returns the bar's y."""
+        edge, y = (self.top, self.top + 0.6) if side == "top" else (self.y, self.y - 0.6)
+        x1 = self.gate(min(fingers)) - max(self.l / 2, 0.15)
+        x2 = self.gate(max(fingers)) + max(self.l / 2, 0.15)
+        rect("GatPoly", x1, y - 0.2, x2, y + 0.2)
+        for k in fingers:
+            rect("GatPoly", self.gate(k) - self.l / 2, edge, self.gate(k) + self.l / 2, y)
+            via(self.gate(k), y, "GatPoly", "Metal1")
+        rect("Metal1", x1 - extend[0], y - 0.2, x2 + extend[1], y + 0.2)
+        return y
+
+    def bus(self, strips, y, width=0.5, extend=(0, 0)):
+        """Joins the strips in Metal2 across the row at y."""
+        for k in strips:
+            via(self.strip(k), y, "Metal1", "Metal2")
+        shortest = 0.3 / width
+        left = min(self.strip(min(strips)) - 0.145 - extend[0], self.strip(min(strips)) - shortest / 2)
+        right = max(self.strip(max(strips)) + 0.145 + extend[1], self.strip(max(strips)) + shortest / 2)
+        hline("Metal2", left, right, y, width)
+        return y
+
+    def rail(self, strips, y):
+        """Extends the strips in first metal to a tap bar at y."""
+        edge = self.y if y < self.y else self.top
+        for k in strips:
+            rect("Metal1", self.strip(k) - 0.08, edge, self.strip(k) + 0.08, y)
+
+
+def riser(x, y1, y2, stops):
+    """A Metal3 vertical with a via stack at each stop, given as (y, layer)."""
+    vline("Metal3", x, min(y1, y2) - 0.1, max(y1, y2) + 0.1, 0.3)
+    for y, layer in stops:
+        if layer == "Metal4":
+            via(x, y, "Metal3", "Metal4")
+        elif layer != "Metal3":
+            via(x, y, layer, "Metal3")
+
+
+# trim DAC array
+
+UNIT_PITCH_Y = 1.0
+DAC_TRACKS = ["ibias_dac", "group0", "group1", "group2", "group3", "group4", "group5", "group_half"]
+TRACK_PITCH = 0.5
+BUS_PITCH = 0.8
+
+
+def dac_assignment(columns, rows):
+    """Unit positions of every net: point-symmetric pairs handed out in raster order, with the central pairs
+    kept for the groups of odd count."""
+    groups = {f"group{bit}": 2 ** bit for bit in range(6)}
+    groups["group_half"] = 1
+    groups["ibias_dac"] = REF_UNITS
+    positions = [(column, row) for row in range(rows) for column in range(columns)]
+    pairs = [(p, (columns - 1 - p[0], rows - 1 - p[1])) for p in positions[: len(positions) // 2]]
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    singles = [name for name, count in groups.items() if count % 2]
+    central = sorted(pairs, key=lambda pair: (pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2)
+    kept = central[: (len(singles) + 1) // 2]
+    pairs = [pair for pair in pairs if pair not in kept]
+
+    wanted = {name: count // 2 for name, count in groups.items()}
+    total = sum(wanted.values())
+    given = dict.fromkeys(groups, 0)
+    assignment = {}
+    for step, pair in enumerate(pairs[:total]):
+        name = max(wanted, key=lambda n: wanted[n] * (step + 1) / total - given[n])
+        given[name] += 1
+        for position in pair:
+            assignment[position] = name
+    for name, position in zip(singles, [position for pair in kept for position in pair]):
+        assignment[position] = name
+    return assignment
+
+
+def draw_dac(x0, y0):
+    """The unit array in its ntap ring; each net's Metal2 tracks end where its Metal3 bus will run above."""
+    w, l, _ = SIZES["unit"]
+    units = 2 ** 6 + REF_UNITS
+    rows = math.ceil(units / DAC_COLUMNS)
+    assignment = dac_assignment(DAC_COLUMNS, rows)
+    cell = pcell("pmos", w=um(w), l=um(l), ng="1")
+    column_pitch = l + 0.68 + 1.0 + TRACK_PITCH * len(DAC_TRACKS)
+
+    ring = 1.0
+    first_row = y0 + ring + 1.0
+    row_y = [first_row] + [first_row + 1.2 + row * UNIT_PITCH_Y for row in range(rows)]
+    row_y.append(row_y[-1] + 1.6)
+    low_bar = first_row - 0.33
+    gate_bar = row_y[rows] + w + 0.33
+    high_bar = row_y[-1] + w + 0.33
+    ring_top = high_bar + 0.23 + 0.6 + ring
+    right = x0 + 2 * ring + (DAC_COLUMNS + 2) * column_pitch + 0.6
+    guard_ring("ntap1", x0, y0, right, ring_top)
+    rect("NWell", x0, y0, right, ring_top)
+    buses = {name: ring_top + BUS_PITCH * (index + 1) for index, name in enumerate(DAC_TRACKS)}
+
+    columns = []
+    ends = {name: [] for name in DAC_TRACKS}
+    for column in range(DAC_COLUMNS + 2):
+        x = x0 + ring + 0.6 + column * column_pitch
+        columns.append(x)
+        gate = x + 0.34 + l / 2
+        interior = 1 <= column <= DAC_COLUMNS
+        rect("Metal1", x - 0.25, y0 + 0.5, x + 0.23, high_bar + 0.15)
+        rect("pSD", x - 0.18, first_row - 0.3, x + l + 0.86, row_y[-1] + w + 0.3)
+
+        # the dummy rows and columns get poly of their own, tied to vdd, so that netgen drops them as shorted
+        for y in (low_bar, high_bar):
+            via(gate, y, "GatPoly", "Metal1", columns=int(l / 0.5))
+            hline("Metal1", x - 0.25, x + l + 0.2, y, 0.3)
+        if interior:
+            rect("GatPoly", x + 0.34, low_bar - 0.2, x + 0.34 + l, first_row)
+            rect("GatPoly", x + 0.34, row_y[1] - 0.18, x + 0.34 + l, gate_bar + 0.23)
+            rect("GatPoly", x + 0.34, row_y[-1] + w, x + 0.34 + l, high_bar + 0.23)
+            via(gate, gate_bar, "GatPoly", "Metal1", columns=int(l / 0.5))
+            hline("Metal1", x + 0.5, x + l + 0.2, gate_bar, 0.3)
+            via(gate, gate_bar, "Metal1", "Metal2")
+            vline("Metal2", gate, gate_bar, buses["ibias_dac"] + 0.1, 0.3)
+            via(gate, buses["ibias_dac"], "Metal2", "Metal3")
+            ends["ibias_dac"].append(gate)
+        else:
+            rect("GatPoly", x + 0.34, low_bar - 0.2, x + 0.34 + l, high_bar + 0.23)
+
+        drain = x + 0.34 + l + 0.19
+        channel = [drain + 0.5 + index * TRACK_PITCH + TRACK_PITCH / 2 for index in range(len(DAC_TRACKS))]
+        if interior:
+            for name, track in zip(DAC_TRACKS, channel):
+                vline("Metal2", track, first_row, buses[name] + 0.1, 0.2)
+                via(track, buses[name], "Metal2", "Metal3")
+                ends[name].append(track)
+
+        for row, y in enumerate(row_y):
+            inside = interior and 1 <= row <= rows
+            name = assignment.get((column - 1, row - 1)) if inside else None
+            if inside and name is None:
+                continue
+            place(cell, x, y)
+            if name is None:
+                hline("Metal1", drain - 0.08, x + column_pitch + 0.2, y + w / 2, 0.24)
+            else:
+                track = channel[DAC_TRACKS.index(name)]
+                hline("Metal1", drain - 0.08, track + 0.145, y + w / 2, 0.24)
+                via(track, y + w / 2, "Metal1", "Metal2")
+
+    return {"right": right, "top": ring_top, "buses": buses, "columns": columns, "ends": ends}
+
+
+# steering switches and their inverters
+
+def draw_switches(dac, y_switch):
+    """Seven dac_steer pairs in the array's NWell, each under its sg13g2_inv_1, turned by 180 degrees."""
+    library = db.Layout()
+    library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    inverter = layout.create_cell("sg13g2_inv_1")
+    inverter.copy_tree(library.cell("sg13g2_inv_1"))
+
+    w, l, _ = SIZES["switch"]
+    slots = [x + offset for x in dac["columns"][1:-1] for offset in (1.5, 6.8)]
+    steers = [(f"code{bit}", f"group{bit}", "trim_a", "trim_b") for bit in range(6)]
+    steers.append(("half", "group_half", "trim_b", "dump"))
+    trim_y = {"trim_a": y_switch - 1.2, "trim_b": y_switch + 1.6}
+    origin_y = y_switch + 6.0
+    ends = {"trim_a": [], "trim_b": []}
+    pins = {}
+
+    for (code, group, left, right), x in zip(steers, slots):
+        pair = Mos("pmos", x, y_switch, w, l, 2)
+        middle = y_switch + w / 2
+
+        # gates: on_a from the inverter above, on_b from the code line
+        for finger, y in ((0, y_switch + 0.81), (1, y_switch - 0.31)):
+            gate = pair.gate(finger)
+            edge = pair.top if finger == 0 else pair.y
+            rect("GatPoly", gate - l / 2, edge, gate + l / 2, y)
+            via(gate, y, "GatPoly", "Metal1")
+            low, high = (y - 0.13, y + 0.19) if finger == 0 else (y - 0.19, y + 0.13)
+            rect("Metal1", gate - 0.15, low, gate + 0.15, high)
+        via(pair.gate(0), y_switch + 0.81, "Metal1", "Metal2")
+        rect("Metal1", pair.gate(1) - 0.15, y_switch - 0.5, x + 2.75, y_switch - 0.25)
+        via(x + 2.6, y_switch - 0.375, "Metal1", "Metal2")
+
+        # group down to its bus, trim lines to theirs
+        via(pair.strip(1), middle, "Metal1", "Metal2")
+        vline("Metal2", pair.strip(1), dac["buses"][group] - 0.1, middle, 0.3)
+        via(pair.strip(1), dac["buses"][group], "Metal2", "Metal3")
+        dac["ends"][group].append(pair.strip(1))
+        rect("Metal1", x - 0.75, middle - 0.15, pair.strip(0), middle + 0.15)
+        rect("Metal1", pair.strip(2), middle - 0.15, x + (3.5 if right == "dump" else 2.05), middle + 0.15)
+        for net, tap in ((left, x - 0.6), (right, x + 1.9)):
+            if net in trim_y:
+                via(tap, middle, "Metal1", "Metal3")
+                vline("Metal3", tap, middle, trim_y[net], 0.3)
+                ends[net].append(tap)
+
+        # inverter: Y drives on_a, A is the code input
+        ox, oy = pair.gate(0) + 0.97, origin_y
+        place(inverter, ox, oy, rotation=180)
+        via(ox - 0.97, oy - 2.9, "Metal1", "Metal2")
+        vline("Metal2", ox - 0.97, y_switch + 0.81, oy - 2.9, 0.3)
+        via(ox - 0.4675, oy - 1.685, "Metal1", "Metal2")
+        hline("Metal2", ox - 0.6, x + 2.75, oy - 1.685, 0.3)
+        vline("Metal2", x + 2.6, y_switch - 0.5, oy - 1.535, 0.3)
+        pins[code] = (x + 2.6, oy - 1.685)
+
+        if right == "dump":
+            draw_dump(x + 3.2, oy - 1.4, oy)
+            via(x + 3.35, middle, "Metal1", "Metal2")
+            vline("Metal2", x + 3.35, middle, oy - 1.15, 0.3)
+            via(x + 3.35, oy - 1.15, "Metal1", "Metal2")
+
+    # rails and wells of the row
+    left_edge = -5.6
+    right_edge = slots[len(steers) - 1] + 6
+    rect("Metal1", left_edge, origin_y - 0.22, right_edge, origin_y + 0.22)
+    rect("Metal1", left_edge, origin_y - 4.0, right_edge, origin_y - 3.56)
+    rect("NWell", 0, dac["top"] - 0.5, dac["right"], origin_y - 1.75)
+    return {"trim": trim_y, "trim_ends": ends, "pins": pins, "vss_y": origin_y, "vdd_y": origin_y - 3.78}
+
+
+def draw_dump(x, y, rail_y):
+    """xmdump, a diode whose gate contact sits on the wide poly beyond the channel."""
+    w, l, _ = SIZES["mdump"]
+    diode = Mos("nmos", x, y, w, l, 1)
+    gate = diode.gate(0)
+    rect("GatPoly", gate - l / 2, diode.top, gate + l / 2, diode.top + 0.37)
+    via(gate, diode.top + 0.22, "GatPoly", "Metal1")
+    rect("Metal1", diode.strip(0) - 0.08, diode.top + 0.14, gate + 0.13, diode.top + 0.30)
+    rect("Metal1", diode.strip(0) - 0.08, diode.top - 0.2, diode.strip(0) + 0.08, diode.top + 0.30)
+    diode.rail([1], rail_y)
+
+
+# amplifier
+
+def fingers_of(name):
+    w, l, ng = SIZES[name]
+    return w / ng, l, ng
+
+
+def draw_amplifier(y_nmos, trim_b_y, pins):
+    """Stage devices in an NMOS row above the DAC and a PMOS row above that; returns where each net that goes on
+    to the capacitors rises in Metal3, from which layer and through which stops."""
+    y_pmos = y_nmos + 19
+    ring_gap = 1.5
+
+    # mirror, fingers md1 mv1 mv1 md1 between end dummies, in a ptap ring; the strips run
+    # d1 d1 vss v1 vss d1 d1, and the dummies sit on d1 with their gates too, so netgen drops them as shorted
+    wf, l, ng = fingers_of("md1")
+    mirror = Mos("nmos", 2.5, y_nmos, wf, l, 6)
+    mirror_right = mirror.right + ring_gap + 1
+    guard_ring("ptap1", 0, y_nmos - 2, mirror_right, mirror.top + ring_gap + 1)
+    mirror.gate_bar(range(6), "top")
+    mirror.rail([2, 4], y_nmos - 1.2)
+    mirror.bus([0, 1, 5, 6], y_nmos + 4.5)
+    mirror.bus([3], y_nmos + 1.5)
+    via(mirror.gate(1), mirror.top + 0.6, "Metal1", "Metal2")
+    vline("Metal2", mirror.gate(1), y_nmos + 4.5, mirror.top + 0.6, 0.3)
+
+    # input pair, ABBA in two-finger units with end dummies, in its own NWell and ntap ring
+    wf, l, ng = fingers_of("min")
+    units = ("ABBA" * ng)[:ng]
+    pair = Mos("pmos", 2.5, y_pmos, wf, l, 2 * ng + 2)
+    pair_end = pair.strip(2 * ng + 2)
+    ring_right = pair.right + ring_gap + 1
+    ring_box = (0, y_pmos - ring_gap - 1, ring_right, pair.top + ring_gap + 1)
+    guard_ring("ntap1", *ring_box)
+    rect("NWell", *ring_box)
+    a_fingers = [1 + 2 * i + j for i, u in enumerate(units) if u == "A" for j in (0, 1)]
+    b_fingers = [1 + 2 * i + j for i, u in enumerate(units) if u == "B" for j in (0, 1)]
+    a_drains = [2 + 2 * i for i, u in enumerate(units) if u == "A"]
+    b_drains = [2 + 2 * i for i, u in enumerate(units) if u == "B"]
+    tails = [k for k in range(2 * ng + 3) if k not in a_drains + b_drains]
+    inn_y = pair.gate_bar(a_fingers, "top")
+    inp_y = pair.gate_bar(b_fingers, "bottom")
+    for k, strip in ((0, 0), (2 * ng + 1, 2 * ng + 2)):
+        rect("GatPoly", pair.gate(k) - l / 2, pair.top, pair.gate(k) + l / 2, pair.top + 0.75)
+        via(pair.gate(k), pair.top + 0.6, "GatPoly", "Metal1")
+        rect("Metal1", min(pair.strip(strip), pair.gate(k)) - 0.15, pair.top + 0.4,
+             max(pair.strip(strip), pair.gate(k)) + 0.15, pair.top + 0.8)
+        pair.rail([strip], pair.top + 0.5)
+    tail_y = pair.bus(tails, y_pmos + 1.5, 0.6, extend=(pair.strip(0) - 0.5 + 0.145, 0))
+    via(0.5, tail_y, "Metal1", "Metal2")
+    pair.bus(a_drains, y_pmos + 5, 0.6)
+    pair.bus(b_drains, y_pmos + 8.5, 0.6)
+    for y, name, finger in ((inn_y, "inn", a_fingers[0]), (inp_y, "inp", b_fingers[0])):
+        x = pair.gate(finger)
+        via(x, y, "Metal1", "Metal3")
+        hline("Metal3", -7, x + 0.2, y, 0.4)
+        pins[name] = ("Metal3", -6.5, y)
+
+    # d1 and v1 between the pair and the mirror
+    v1_x = mirror.strip(3)
+    d1_x = mirror.strip(5)
+    riser(d1_x, y_nmos + 4.5, y_pmos + 5, [(y_nmos + 4.5, "Metal2"), (y_pmos + 5, "Metal2")])
+
+    # second stage, output devices, each with its sources down to the ptap bar
+    wf, l, ng = fingers_of("mn2")
+    mn2 = Mos("nmos", mirror_right + 1.2, y_nmos, wf, l, ng)
+    mn2_bar = mn2.gate_bar(range(ng), "top")
+    mn2.rail(range(0, ng + 1, 2), y_nmos - 1.2)
+    mn2.bus(range(1, ng, 2), y_nmos + 6)
+
+    wf, l, ng = fingers_of("mn3")
+    mn3 = Mos("nmos", mn2.right + 1.5, y_nmos, wf, l, ng)
+    mn3_bar = mn3.gate_bar(range(ng), "top", extend=(0, 1.3))
+    mn3.rail(range(0, ng + 1, 2), y_nmos - 1.2)
+    mn3.bus(range(1, ng, 2), y_nmos + 2, 0.4)
+
+    wf, l, ng = fingers_of("mnf")
+    half = ng // 2
+    x = mn3.right + 2.5
+    mnf_low = Mos("nmos", x, y_nmos, wf, l, half)
+    mnf_high = Mos("nmos", x, mnf_low.top + 1.2, wf, l, half)
+    mnf_bar = mnf_low.gate_bar(range(half), "top", extend=(0, 0.4))
+    mnf_high.gate_bar(range(half), "bottom")
+    mnf_low.rail(range(0, half + 1, 2), y_nmos - 1.2)
+    top_tap = mnf_high.top + 0.8
+    mnf_high.rail(range(0, half + 1, 2), top_tap + 0.2)
+    out_low = mnf_low.bus(range(1, half, 2), y_nmos + wf / 2)
+    out_high = mnf_high.bus(range(1, half, 2), mnf_high.y + wf / 2)
+
+    # substrate taps of the NMOS row
+    tap_right = mnf_low.right + 1.5
+    tap_bar("ptap1", mirror_right, y_nmos - 2, tap_right + 1, y_nmos - 1)
+    side_bar("ptap1", tap_right, y_nmos - 1, tap_right + 1, top_tap)
+    tap_bar("ptap1", mnf_low.x - 0.5, top_tap, tap_right + 1, top_tap + 1)
+    rect("Metal1", mirror_right - 1, y_nmos - 1.92, tap_right + 0.92, y_nmos - 1.08)
+    rect("Metal1", tap_right + 0.08, y_nmos - 1.92, tap_right + 0.92, top_tap + 0.92)
+    rect("Metal1", mnf_low.x - 0.42, top_tap + 0.08, tap_right + 0.92, top_tap + 0.92)
+
+    # PMOS row: sources up to the ntap bar, gates in bars below
+    top_bar = y_pmos + 6.8
+    x = ring_right + 3
+    devices = {}
+    for name in ("mtail", "mbias", "mp2", "mp3d", "mp3"):
+        wf, l, ng = fingers_of(name)
+        device = Mos("pmos", x, y_pmos, wf, l, ng)
+        device.rail(range(0, ng + 1, 2), top_bar + 0.2)
+        devices[name] = device
+        x = device.right + 1.5
+    mtail, mbias, mp2, mp3d, mp3 = (devices[n] for n in ("mtail", "mbias", "mp2", "mp3d", "mp3"))
+    ibias_y = y_pmos - 0.6
+    for device, name in ((mtail, "mtail"), (mbias, "mbias"), (mp2, "mp2"), (mp3d, "mp3d"), (mp3, "mp3")):
+        device.gate_bar(range(SIZES[name][2]), "bottom")
+    rect("Metal1", mtail.gate(0), ibias_y - 0.2, mp2.gate(SIZES["mp2"][2] - 1), ibias_y + 0.2)
+    rect("Metal1", mp3d.gate(0), ibias_y - 0.2, mp3.gate(SIZES["mp3"][2] - 1), ibias_y + 0.2)
+    mtail.bus(range(1, SIZES["mtail"][2] + 1, 2), tail_y, 0.6, extend=(mtail.strip(1) - pair_end, 0))
+    mbias.bus([1], y_pmos + 2.5, 0.5)
+    mp2.bus(range(1, SIZES["mp2"][2], 2), y_pmos + 3)
+    mp3d.bus(range(1, SIZES["mp3d"][2], 2), y_pmos + 2)
+    for device in (mbias, mp3d):
+        via(device.strip(1), ibias_y, "Metal1", "Metal2")
+        vline("Metal2", device.strip(1), ibias_y, device.y + 2.5, 0.3)
+    rc_x = mp3.right + 3
+    out_y = mp3.bus(range(1, SIZES["mp3"][2], 2), y_pmos + 2.5, 0.5,
+                    extend=(0, rc_x + 0.5 - mp3.strip(SIZES["mp3"][2] - 1)))
+    tap_bar("ntap1", mtail.x - 0.5, top_bar, mp3.right + 0.5, top_bar + 1)
+    rect("NWell", mtail.x - 1.5, y_pmos - 1.2, mp3.right + 1.3, top_bar + 1.24)
+
+    # trunks in Metal4 between the rows
+    trunk = {"v1": y_nmos + 10, "v2": y_nmos + 14.5, "d3": y_nmos + 16, "out": y_nmos + 17.3}
+
+    # rc, bottom end on the out bus
+    place(pcell("rppd", w=um(RC[0]), l=um(RC[1]), b="0"), rc_x, out_y + 0.28)
+    via(rc_x + 0.5, out_y, "Metal1", "Metal2")
+    rc_top = out_y + 0.28 + RC[1] + 0.28
+    via(rc_x + 0.5, rc_top, "Metal1", "Metal3")
+
+    # r2 beside rc, bottom end on the v2 trunk
+    r2_x = rc_x + 3
+    place(pcell("rppd", w=um(R2[0]), l=um(R2[1]), b="0"), r2_x, trunk["v2"] + 0.28)
+    via(r2_x + 0.5, trunk["v2"], "Metal1", "Metal4")
+    r2_top = trunk["v2"] + 0.28 + R2[1] + 0.28
+    via(r2_x + 0.5, r2_top, "Metal1", "Metal3")
+
+    v1_up = mnf_low.gate(half - 1) + 0.6
+    riser(v1_x, trim_b_y, y_pmos + 8.5,
+          [(y_nmos + 1.5, "Metal2"), (trunk["v1"], "Metal4"), (y_pmos + 8.5, "Metal2")])
+    riser(mn2.gate(2), trunk["v1"], mn2_bar, [(trunk["v1"], "Metal4"), (mn2_bar, "Metal1")])
+    hline("Metal4", v1_x - 0.3, v1_up + 0.3, trunk["v1"], 0.6)
+
+    v2_x = [mn2.strip(SIZES["mn2"][2] - 1), mn3.right + 1.0, mp2.strip(1), r2_x + 0.5]
+    riser(v2_x[0], y_nmos + 6, trunk["v2"], [(y_nmos + 6, "Metal2"), (trunk["v2"], "Metal4")])
+    riser(v2_x[1], mn3_bar, trunk["v2"], [(mn3_bar, "Metal1"), (trunk["v2"], "Metal4")])
+    riser(v2_x[2], trunk["v2"], y_pmos + 3, [(trunk["v2"], "Metal4"), (y_pmos + 3, "Metal2")])
+    hline("Metal4", v2_x[0] - 0.3, v2_x[3] + 0.3, trunk["v2"], 0.6)
+
+    d3_x = [mn3.strip(1), mp3d.strip(1)]
+    riser(d3_x[0], y_nmos + 2, trunk["d3"], [(y_nmos + 2, "Metal2"), (trunk["d3"], "Metal4")])
+    riser(d3_x[1], trunk["d3"], ibias_y, [(trunk["d3"], "Metal4"), (ibias_y, "Metal1")])
+    hline("Metal4", d3_x[0] - 0.3, d3_x[1] + 0.3, trunk["d3"], 0.6)
+
+    out_x = [mnf_low.strip(half // 2 if (half // 2) % 2 else half // 2 + 1), mp3.strip(1)]
+    riser(out_x[0], out_low, trunk["out"], [(out_low, "Metal2"), (out_high, "Metal2"), (trunk["out"], "Metal4")])
+    hline("Metal4", out_x[0] - 0.3, out_x[1] + 0.3, trunk["out"], 0.6)
+
+    return {
+        "top": ring_box[3], "ntap_y": top_bar + 0.5, "ntap_x": mtail.x - 0.5,
+        "up": {"v1": v1_up, "c2": r2_x + 0.5, "ibias": mbias.strip(1), "out": out_x[1], "c1": rc_x + 0.5},
+        "from": {"v1": mnf_bar, "c2": r2_top, "ibias": ibias_y, "out": trunk["out"], "c1": rc_top},
+        "through": {"v1": [(trunk["v1"], "Metal4")], "c2": [],
+                    "ibias": [(y_pmos + 2.5, "Metal2")], "out": [(out_y, "Metal2")], "c1": []},
+        "first": {"v1": "Metal1", "c2": "Metal3", "ibias": "Metal1", "out": "Metal4", "c1": "Metal3"},
+        "d1_x": d1_x, "d1_y": y_nmos + 4.5, "v1_x": v1_x,
+    }
+
+
+# capacitors
+
+def draw_mims(y, risers):
+    """The MIMs in a row above the amplifier, each plate brought down on its lower side to Metal3 at the x given."""
+    tabs = {"ccb": ("ibias", "out"), "cc2": ("v1", "c2"), "cc1": ("v1", "c1")}
+    x = 0
+    drops = {}
+    for name, side in MIMS.items():
+        place(pcell("cmim", w=um(side), l=um(side)), x, y)
+        top_net, bottom_net = tabs[name]
+        top_x = min(max(risers[top_net], x + 3), x + side - 3)
+        bottom_x = min(max(risers[bottom_net], x + 3), x + side - 3)
+        if abs(top_x - bottom_x) < 4:
+            bottom_x = top_x - 4 if top_x - 4 > x + 3 else top_x + 4
+        rect("TopMetal1", top_x - 1.5, y - 4.2, top_x + 1.5, y + 1)
+        place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=3, vn_rows=3, vt1_columns=2,
+                    vt1_rows=2), top_x, y - 3)
+        rect("Metal5", bottom_x - 1.2, y - 4.2, bottom_x + 1.2, y)
+        via(bottom_x, y - 3, "Metal3", "Metal5", columns=3, rows=3)
+        drops.setdefault(top_net, []).append(top_x)
+        drops.setdefault(bottom_net, []).append(bottom_x)
+        x += side + 6
+    return drops
+
+
+def main():
+    pins = {}
+    dac = draw_dac(0, 0)
+    y_switch = dac["top"] + 8.5
+    row = draw_switches(dac, y_switch)
+    for name, y in dac["buses"].items():
+        hline("Metal3", min(dac["ends"][name]) - 0.2, max(dac["ends"][name]) + 0.2, y, 0.4)
+    y_nmos = dac["top"] + 17.5
+    amp = draw_amplifier(y_nmos, row["trim"]["trim_b"], pins)
+
+    # trim lines to d1 and v1
+    trim_a, trim_b = row["trim"]["trim_a"], row["trim"]["trim_b"]
+    hline("Metal3", amp["d1_x"] - 0.2, max(row["trim_ends"]["trim_a"]) + 0.15, trim_a, 0.4)
+    hline("Metal3", amp["v1_x"] - 0.15, max(row["trim_ends"]["trim_b"]) + 0.15, trim_b, 0.4)
+    via(amp["d1_x"], trim_a, "Metal3", "Metal4")
+    vline("Metal4", amp["d1_x"], trim_a, amp["d1_y"], 0.3)
+    via(amp["d1_x"], amp["d1_y"], "Metal3", "Metal4")
+
+    # capacitors above, joined to the amplifier by Metal4 tracks
+    tracks = {"out": 0, "ibias": 1, "v1": 2, "c2": 3, "c1": 4}
+    track_y = {net: amp["ntap_y"] + 1.5 + index for net, index in tracks.items()}
+    mim_y = max(track_y.values()) + 5.5
+    drops = draw_mims(mim_y, amp["up"])
+    for net, y in track_y.items():
+        x = amp["up"][net]
+        riser(x, amp["from"][net], y, [(amp["from"][net], amp["first"][net])] + amp["through"][net] + [(y, "Metal4")])
+        for drop in drops[net]:
+            riser(drop, y, mim_y - 3, [(y, "Metal4")])
+        span = [x] + drops[net]
+        hline("Metal4", min(span) - 0.3, max(span) + 0.3, y, 0.6)
+
+    # supply spines at the left edge
+    vss_x, vdd_x = -3, -5
+    vss_top = y_nmos + 2
+    vdd_top = amp["top"] + 0.8
+    vline("Metal2", vss_x, row["vss_y"] - 0.5, vss_top + 0.5, 1.0)
+    vline("Metal2", vdd_x, 15.5, vdd_top + 0.4, 1.0)
+    for y in (16, row["vdd_y"]):
+        rect("Metal1", vdd_x - 0.5, y - 0.3, 0.5, y + 0.3)
+        via(vdd_x, y, "Metal1", "Metal2", rows=2)
+    for y in (row["vss_y"], vss_top):
+        rect("Metal1", vss_x - 0.5, y - 0.3, 0.5, y + 0.3)
+        via(vss_x, y, "Metal1", "Metal2", rows=2)
+    strap = amp["ntap_x"] + 0.5
+    via(strap, amp["ntap_y"], "Metal1", "Metal2", rows=2)
+    vline("Metal2", strap, amp["ntap_y"], vdd_top + 0.4, 0.8)
+    hline("Metal2", vdd_x - 0.5, strap + 0.4, vdd_top, 0.8)
+
+    # ports
+    pins["vdd"] = ("Metal2", vdd_x, 20)
+    pins["vss"] = ("Metal2", vss_x, vss_top)
+    pins["ibias_dac"] = ("Metal3", min(dac["ends"]["ibias_dac"]), dac["buses"]["ibias_dac"])
+    pins["ibias"] = ("Metal4", amp["up"]["ibias"], track_y["ibias"])
+    pins["out"] = ("Metal4", min(drops["out"]), track_y["out"])
+    for name in [f"code{bit}" for bit in range(6)] + ["half"]:
+        pins[name] = ("Metal2",) + row["pins"][name]
+    for name, (layer, x, y) in pins.items():
+        label(layer, x, y, name)
+
+
+def finish():
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+
+
+main()
+finish()
