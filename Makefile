@@ -3,17 +3,25 @@ CONFIG := signoff/buffer.toml
 CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 
-.PHONY: all build cosim netlists typical test unit signoff powerup cputime crossings clean
+.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime clean
 
 all: build
 
-build: cosim netlists
+build: cosim netlists layout
 
 cosim:
 	scripts/build_cosim.sh
 
 netlists:
 	$(PYTHON) scripts/gen_trim_dac.py
+
+# the drawn core, from the kit's PCells and standard cells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_core.py
+
+# the project's own measure of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) scripts/check_rules.py build/gds/core.gds
 
 # the calibrated buffer at typical, both levels, no mismatch
 typical: build
@@ -29,7 +37,7 @@ signoff: build
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit rules signoff
 
 # power-up with reset released 20 us after vdd is in range, recorded in doc/runs
 powerup: build
@@ -44,17 +52,6 @@ cputime: build
 	mkdir -p doc/runs
 	{ /usr/bin/time -f 'cpu_s_three_runs = %U' $(SIGNOFF) sim $(CONFIG) top --corner ss_1p08V_m40C --at vref=0.35 --samples 2 -j 1 --out build/cputime; } 2>&1 \
 	    | grep -v '^Not a sign-off' | tee doc/runs/cputime.txt
-
-# the specification's crossings outside the three corners, recorded in doc/runs
-CROSSINGS := ss_1p08V_m40C_bcs ff_1p08V_85C ss_1p08V_85C_wcs
-CROSSING_BENCHES := open_loop loop_gain step startup comparator nonoverlap held
-crossings: build
-	mkdir -p doc/runs
-	for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner -j 4 --out build/crossings/$$corner.$$bench; \
-	    done; \
-	done 2>&1 | grep -E '^(row|SIGNOFF)' | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build

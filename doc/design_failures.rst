@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix. Figures are from the
-schematic with estimated wire loads, simulated through ``signoff sim`` at the corner named.
+Each failure met in design, with its cause and fix. Figures are from the schematic, simulated
+through ``signoff sim`` at the corner named, unless a note says they come from the extracted
+core. The schematic figures before the core was drawn include estimated wire loads.
 
 Amplifier
 ---------
@@ -58,13 +59,64 @@ Drift of a held code at ss_1p08V_m40C
    drift from 1.17 mV to 0.16 mV at tt_1p20V_27C and 0.24 mV at ff_1p32V_85C. At
    ss_1p08V_m40C it is 0.40 mV, with the step 2.5 percent smaller at 85 C than at -40 C,
    while the bias bench's replica of ibias_dac over gm1 moves by only 1.1 percent there. The
-   difference lies in the amplifier (the DAC current shares the mirror with the pair), and no
-   further attempt has been made yet. The row stands in signoff/pending.
+   difference was put down to the amplifier (the DAC current shares the mirror with the pair).
+
+   Attempt 2 placed the spread in the bias generator. From -40 to 85 C the step moved by -1.0,
+   -2.5 and +1.6 percent at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, and ibias_dac over
+   gm1 in the bias bench by +0.3, -1.1 and +2.9 percent. The amplifier thus adds a nearly
+   constant -1.3 percent, and the corners differ in the mix branch. With m10 at 11/12 of m9,
+   the mix current was the core copy less a current 1.7 times its own size, so an error of
+   1 percent in the m10 to m9 ratio moved ibias_dac by 1.7 percent. That ratio follows the
+   corner and the temperature, because the drain of m10 sits on mix and that of m9 on ctat.
+   m10 now copies 10/12 of m9, which brings the sensitivity down to 0.8 percent. r2 went from
+   570 to 360 um to restore the balance with the larger PTAT share, m11 from 6 to 5 um, which
+   sets the drain voltage of m10 and with it the remaining tilt, and m12 from 12 to 7 um, which
+   keeps ibias_dac at 2 uA. m9 carries 0.35 uA at ss_1p08V_m40C, where it is lowest. The DAC
+   reference keeps its 46 units, since the step is unchanged (0.49 mV at tt_1p20V_27C).
+
+   ==================  =============  ==================  ==================  =============
+   corner              held_drift     dac_tracking_cold   dac_tracking_hot    startup
+   ==================  =============  ==================  ==================  =============
+   tt_1p20V_27C        0.089 mV       -0.44 %             +0.30 %             0.69 us
+   ss_1p08V_m40C       0.138 mV       -0.68 %             -0.19 %             1.44 us
+   ff_1p32V_85C        0.069 mV       -0.74 %             +1.02 %             0.50 us
+   ==================  =============  ==================  ==================  =============
+
+   held_drift is the larger of the two levels, and startup is the 0.1 us ramp (the 100 us ramp
+   settles within the ramp at every corner). At the crossings held_drift reads 0.14 mV with ss
+   devices at 85 C and 1.08 V with wcs passives (0.41 mV before), 0.12 mV with ss devices at
+   -40 C with bcs passives, and 0.0015 mV with ff devices at 85 C and 1.08 V. ibias and the
+   generator's own current did not move (10.1 uA and 15.7 uA at tt_1p20V_27C), since only the
+   split inside the CTAT and mix branches changed.
 
 Phase margin at ss devices with bcs passives
-   make crossings at ss_1p08V_m40C_bcs gave a phase margin of 46.9 degrees at 50 pF with vref
-   at 0.35 V, with the UGB at 8.2 MHz against 5.7 MHz at ss_1p08V_m40C. This is the case of
-   the design review's R8. No fix has been tried yet, and it stands in signoff/pending.
+   The crossing run at ss_1p08V_m40C_bcs gave a phase margin of 46.9 degrees at 50 pF with vref
+   at 0.35 V, with the UGB at 8.2 MHz against 5.7 MHz at ss_1p08V_m40C (the design review's
+   R8). The output pole set it, and the output current was far below plan at the cold corners.
+   mnf (l = 1 um) copies the 2 um mirror, and the ratio of the two currents is 27 at 85 C but
+   12 at -40 C, so mnf carried 79 uA at ss_1p08V_m40C and 104 uA at ss_1p08V_m40C_bcs against
+   184 uA at tt_1p20V_27C. An mnf of 2 um length keeps the ratio nearer its drawn value, but its
+   gate and overlap capacitance on v1 cost 1 MHz of UGB (4.97 MHz at ss, 85 C, wcs) and the
+   light loads oscillated. mnf and mp3 are now 1.7 times wider (476 um and 170 um), which gives
+   about 6.5 mS of output gm at ss_1p08V_m40C_bcs, and cc1 went from 42 to 40 um a side to
+   hold the UGB, which the larger drain-gate capacitance of mnf had lowered. The quiescent
+   output current at tt_1p20V_27C is about 310 uA. The margin at 50 pF is now 58.4 degrees at
+   that crossing and 63.3 degrees at ss_1p08V_m40C on the schematic (signoff sim of
+   loop_gain at the three corners and the three crossings).
+
+Gain margin under the light-load resonance
+   Where the loop crosses the negative real axis, the loop gain reached -6.1 dB at
+   ff_1p32V_85C with 5 pF, under a resonance near 80 MHz at 1 pF and 62 MHz at 5 pF. It moved
+   little with rc or ccb (without ccb it sat at 68 MHz), and a smaller cc2 or a stronger
+   stage-3 driver removed it at one corner and made another oscillate. The cause is the
+   feed-forward from v1 through cc2 into v2: at high frequency cc1 ties v1 to out and cc2 ties
+   v2 to v1, so out returns to itself through stage 3 in phase, and the d3 pole turns this into
+   a resonance with the output capacitance. A resistor r2 (rppd 1 um by 14 um, about 3.5 kohm)
+   in series with cc2 limits that path above the zero it makes with cc2. At 2 kohm the least
+   gain margin was 11.5 dB, at 3.5 kohm 12.3 dB, and at 5 kohm the follower oscillated at 1 pF,
+   because cc2 then no longer closes the inner loop. The least gain margin over the three
+   corners, the three crossings, both levels and 1 to 50 pF is now 12.3 dB on the schematic
+   (row gain_margin), against 6.1 dB before.
 
 Calibration and top level
 -------------------------
@@ -114,3 +166,46 @@ Tilt of the DAC reference at ff_1p32V_85C
    The ratio ibias_dac over gm1 moved 4.6 percent at ff_1p32V_85C, because the mirror m10 sat
    at a lower drain voltage than m9. Narrower fingers on m11 and a longer r2 (570 um) brought
    it within 2.5 percent.
+
+Drawn core
+----------
+
+Contacts at guard-ring corners
+   Abutting ptap1 and ntap1 bars put contacts 0.17 um apart at the ring corners (Cnt.b), and a
+   first gap of 0.5 um left notches in the well (NW.b, NBL.b). The side bars now stop 0.3 um
+   short of the corner, and the gap is filled with Activ, with pSD on a ptap ring.
+
+Metal spacing at the array edge
+   The dummy drain stubs of the DAC's last column ended 0.08 um from the ring's Metal1 (M1.b).
+   They now run into the ring.
+
+Implant spacing in the NMOS row
+   The row's ptap sat 0.29 um from the tap implant of the steering inverters (pSD.b). The row
+   moved up 0.5 um. Dummy rows of the DAC with their own poly left 0.1 um notches of pSD
+   between rows, so each column is now covered with one pSD shape.
+
+Lone via pads
+   A one-strip bus and group buses that stopped short of the switch drops left via pads below
+   the minimum area of Metal2 and Metal3 (M2.d, M3.d). Buses now have a minimum length and span
+   the drops. The mp3d diode strap and the d3 riser's via pad were 0.145 um apart (M2.b), and
+   the riser now lands on the strap.
+
+Dummies counted as devices
+   netgen drops a dummy only when its gate, source and drain share one net. The mirror's
+   dummies with their gates on vss, the DAC's dummies with their gates on ibias_dac and two
+   spare positions inside the array came out as extra devices. The mirror's dummies now sit
+   wholly on d1, the DAC's dummy rows and columns have their own poly tied to vdd, and the
+   array has 5 columns, so its 110 units fill it exactly.
+
+Open tail bus
+   A loop variable reused in the layout script left a 2 um gap in the tail bus between the
+   pair and mtail, which LVS showed as an open net. The bus is drawn from its own end points.
+
+Wiring capacitance on v1
+   The extracted core carries about 122 fF on v1 (81 fF of it to ground), against the 50 fF that
+   the schematic's wire loads had put on v1 and trim_b. Most of it is wiring: the trim_b bus,
+   the v1 trunk and risers, and the gate bars of mn2 and mnf. The lone 42 um MIM adds only 6 fF
+   from its top plate. The extracted phase margin at 50 pF with the first cut's sizes was
+   53.6 degrees at ss_1p08V_m40C, the same as the schematic's. The re-centred sizes were chosen
+   on the schematic with its wire loads, which then left the circuit files.
+

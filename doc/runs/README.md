@@ -7,4 +7,3 @@ included. Every figure in them comes from the schematic.
 |---|---|---|
 | powerup.txt | make powerup | the whole buffer with its logic from a supply ramp of 0.1 and 100 us, reset released 20 us after vdd is in range, at the three corners |
 | cputime.txt | make cputime | the top bench at ss_1p08V_m40C, nominal and two mismatch samples on one core, with their CPU time |
-| crossings.txt | make crossings | the rows of the shortest benches at the corners of sweeps/crossings.toml |
