@@ -28,9 +28,6 @@ cl out vss {cload}
 
 .control
 op
-* saturation margin of mnf at the lowest level
-let mnf_margin_mv = 1e3 * (@n.xcore.xamp.xmnf.nsg13_lv_nmos[vds] - @n.xcore.xamp.xmnf.nsg13_lv_nmos[vdss])
-print mnf_margin_mv
 ac dec 40 0.1 1g
 let ol = v(out) / v(vref)
 let mag = db(ol)

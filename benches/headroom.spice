@@ -1,0 +1,33 @@
+drain headroom of mnf, schematic of the core in the follower
+.include ../circuits/amplifier.spice
+.include ../circuits/trim_dac.spice
+.include ../circuits/bias.spice
+.include ../circuits/cal_switch.spice
+.param vref=0.3 cload=50p
+
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* level through the receiver's source impedance
+vlevel level 0 {vref}
+rsrc level vref 20k
+cpin vref vss 10p
+
+* the core's two blocks at the middle code, instantiated apart because the extracted core
+* renumbers its devices and the probe below needs mnf by name
+xbias vdd vss ibias ibias_dac bias
+xamp vdd vss vref inn out ibias trim_a trim_b amplifier
+xdac vdd vss ibias_dac hi lo lo lo lo lo hi trim_a trim_b trim_dac
+xtiehi hi vdd vss sg13g2_tiehi
+xtielo lo vdd vss sg13g2_tielo
+xsfb vss hi out inn cal_switch
+xsref vss lo vref inn cal_switch
+cl out vss {cload}
+
+.control
+op
+let mnf_margin_mv = 1e3 * (@n.xamp.xmnf.nsg13_lv_nmos[vds] - @n.xamp.xmnf.nsg13_lv_nmos[vdss])
+print mnf_margin_mv
+.endc
+.end
