@@ -7,8 +7,8 @@ Amplifier
 The amplifier has three stages. A PMOS pair (80 um by 1 um a side, eight fingers) with a 15 uA
 tail drives an NMOS mirror, whose output v1 drives the NMOS common source of stage 2 and the
 feed-forward NMOS mnf at the output. Stage 2 (mn2, about 60 uA) has the PMOS current source mp2
-as its load and drives stage 3, an NMOS (about 40 uA) into a PMOS diode that mirrors 6.25
-times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
+as its load and drives stage 3, an NMOS (about 30 uA at typical) into a PMOS diode that
+mirrors 10.6 times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
 mbias, which the bias generator's ibias sink feeds with 10 uA. The node of that line is the
 port ibias.
 
@@ -23,7 +23,7 @@ port ibias.
      - stage 1, inn to v1 is positive
    * - v1 to v2
      - negative
-     - stage 2, cc2 from v2 to v1
+     - stage 2, cc2 with r2 from v2 to v1
    * - v2 to out
      - positive
      - stage 3
@@ -35,7 +35,7 @@ port ibias.
      - ccb from out to the bias line, through mp2
 
 The compensation is reverse nested Miller with a nulling resistor (cc1 in series with rc from
-out to v1, and cc2 from v2 to v1) plus bias-line compensation. The bias-line capacitor ccb runs
+out to v1, and cc2 in series with r2 from v2 to v1) plus bias-line compensation. The bias-line capacitor ccb runs
 from out to the diode-connected bias line, so a rise of out lifts the gate of mp2, which then
 sources less current into v2, and mp2 acts as an inverting current buffer. The tail sees the
 same ripple as a common-mode step, which the mirror rejects. The trim DAC has its own
@@ -48,28 +48,36 @@ reference, so the bias line does not modulate the trim current.
      - Device
      - Value
    * - cc1
-     - cap_cmim 42 um by 42 um
-     - about 2.6 pF
+     - cap_cmim 40 um by 40 um
+     - about 2.4 pF
    * - rc
      - rppd 1 um by 2 um
      - about 0.5 kohm
    * - cc2
      - cap_cmim 30 um by 30 um
      - about 1.4 pF
+   * - r2
+     - rppd 1 um by 14 um
+     - about 3.5 kohm
    * - ccb
      - cap_cmim 40 um by 40 um
      - about 2.4 pF
 
 The nulling resistor is kept small and the stage-3 driver fast because two loops inside the
 amplifier ring at light loads otherwise. Through cc1 and rc, mnf sees out through rc into the
-large capacitance of v1, and the bias-line loop runs through the d3 mirror (see the design
-failures).
+large capacitance of v1, and the bias-line loop runs through the d3 mirror. A third path runs
+from out through cc1 to v1, through cc2 to v2 and through stage 3 back to out in phase, and r2
+limits it above the zero it makes with cc2 (see the design failures). cc1, cc2 and ccb have
+their top plates on v1 and on the bias line, and their bottom plates, with the larger
+capacitance to the substrate, on the lower-impedance side.
 
 The mirror and mn2 are 2 um long because the NMOS output conductance of this kit at a drain
 voltage near 0.3 V hardly falls with length, and the mirror sets the stage-1 gain. mnf is 1 um
-long to keep its gate charge off v1. It carries about 0.55 times the current per square of a
-2 um device at the same gate voltage, which sets the quiescent output current near 220 uA at
-typical.
+long to keep its gate charge off v1. The ratio of its current to the mirror's is not the ratio
+of their sizes. In the operating points of the loop-gain runs it is 27 at 85 C and 12 at -40 C.
+mnf (476 um) is sized for about 6.5 mS
+of output gm at ss devices, -40 C and bcs passives, where the UGB is highest, and carries about
+310 uA at typical.
 
 Ports
 -----
@@ -101,5 +109,6 @@ fed with ibias_dac (2 uA at typical), so a unit carries about 0.044 uA and a ste
 0.5 mV at the input. A 64th unit, the half-step cell, feeds trim_b while half is high and a
 diode-connected dump node afterwards. The netlist is written by scripts/gen_trim_dac.py.
 
-The step measured by the held bench (the follower's output at codes 0 and 63) is 0.49 mV at
-tt_1p20V_27C, 0.55 mV at ss_1p08V_m40C and 0.46 mV at ff_1p32V_85C.
+The step measured by the held bench (the follower's output at codes 0 and 63, on the extracted
+core in the sign-off run of signoff/buffer.toml) is 0.50 mV at tt_1p20V_27C, 0.54 mV at
+ss_1p08V_m40C and 0.46 mV at ff_1p32V_85C.

@@ -6,7 +6,7 @@ Design
 
 The bias generator is a constant-gm (beta-multiplier) core built from PMOS devices that copy the finger width, length and current density of the amplifier's input pair. The core's gm is set by the rppd resistor r1, so the gm of the input pair, which is fed from the ibias sink, stays within about 1% over temperature. The core current itself rises with temperature.
 
-The trim DAC needs a reference that tracks gm1 times a fixed voltage. A copy of the core current feeds a diode-connected NMOS (m9) in parallel with a second rppd (r2), so m9 carries the core copy less vgs/r2. A mirror of m9 at 11/12 is subtracted from another core copy at the mix node. The mix current is therefore 1/12 of the core copy (PTAT) plus 11/12 of vgs/r2 (CTAT), and both parts scale with the rppd sheet resistance in the same way as gm1. The ratio of r2 to the subtracted fraction sets the balance between the two parts.
+The trim DAC needs a reference that tracks gm1 times a fixed voltage. A copy of the core current feeds a diode-connected NMOS (m9) in parallel with a second rppd (r2), so m9 carries the core copy less vgs/r2. A mirror of m9 at 10/12 is subtracted from another core copy at the mix node. The mix current is therefore 2/12 of the core copy (PTAT) plus 10/12 of vgs/r2 (CTAT), and both parts scale with the rppd sheet resistance in the same way as gm1. The ratio of r2 to the subtracted fraction sets the balance between the two parts. The subtracted current is larger than the mix current itself, so an error in the m10 to m9 ratio shows up magnified in ibias_dac. At 10/12 the gain of that error is about 0.8, where 11/12 gave 1.7 and left a drift of 0.40 mV in a full-range code at ss_1p08V_m40C.
 
 The core and every copy use cascodes biased from replica stacks, so m4 sees the drain voltage of m3 and m2 that of m1. Without them the ibias output moved by 10% over the supply range. The two outputs are cascoded NMOS sinks.
 
@@ -19,10 +19,10 @@ The start-up branch is a weak inverter (xms1, xms2) on the core's NMOS gate. It 
              │         m1 (diode)     copies of m1 with pmos cascodes
             m2 ── vp ──┘              │              │
              │ cascode                ctat           mix
-             vn ── m3 (diode)         ├─ m9 (diode)  ├─ m10 (11/12 of m9)
+             vn ── m3 (diode)         ├─ m9 (diode)  ├─ m10 (10/12 of m9)
              │                        └─ r2          └─ m11 (diode)
              ├─ m4 (cascoded) ── vp                      │
-             ├─ ibias sink, 4x m3                        ibias_dac sink, 2x m11
+             ├─ ibias sink, 4x m3                        ibias_dac sink, 7/5 m11
              └─ start-up: inverter on vn drives xms3 from vp to vn
 
 Ports
@@ -39,31 +39,31 @@ ibias_dac  sink      2 uA at typical from the trim DAC's PMOS reference diode
 Results
 -------
 
-All figures below come from the schematic with estimated wire loads. The testbench bias_tc loads the outputs with the two PMOS diodes (w=8u l=2u and w=20u l=10u), mirrors ibias into a replica input pair (w=80u l=1u ng=8, 0.75 ibias a side) and takes gm1 from the AC drain current of one side. The tracking figures give the change of ibias_dac/gm1 from its 27 C value in percent, with the corner's models and supply.
+The figures below come from the schematic, in the CI run of signoff/buffer.toml. The testbench bias_tc loads the outputs with the two PMOS diodes (w=8u l=2u and w=20u l=10u), mirrors ibias into a replica input pair (w=80u l=1u ng=8, 0.75 ibias a side) and takes gm1 from the AC drain current of one side. The tracking figures give the change of ibias_dac/gm1 from its 27 C value in percent, with the corner's models and supply.
 
 ================== ============ ============= ============
 Figure             tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 ================== ============ ============= ============
-ibias_ua           10.12        6.88          13.83
-ibias_dac_ua       2.018        2.012         2.095
+ibias_ua           10.12        6.88          13.82
+ibias_dac_ua       2.020        1.972         2.074
 gm1_us             175.2        157.9         193.7
 generator_ua       15.7         10.2          21.9
 startup_branch_ua  0.26         0.10          0.45
-dac_over_gm1_mv    11.52        12.61         10.55
-dac_track_m40_pct  +0.41        +1.07         -0.37
-dac_track_85_pct   +0.72        -0.06         +2.53
+dac_over_gm1_mv    11.53        12.58         10.60
+dac_track_m40_pct  -0.44        -0.68         -0.74
+dac_track_85_pct   +0.30        -0.19         +1.02
 ================== ============ ============= ============
 
-Operating-point runs outside signoff covered tt, ss (res wcs) and ff (res bcs) at vdd of 1.08, 1.2 and 1.32 V, taking gm1 from the model's operating point. There the ratio stays within -0.4% to +2.1% of its 27 C value, with the worst case at ff, 85 C and 1.32 V. The testbench, which measures gm1 from an AC run, reads up to +2.5% at that crossing. Two of the other crossings also ran in bias_tc (ss at 1.32 V gave +0.64% and +0.23%, ff at 1.08 V gave -0.02% and +2.28%). The value of the ratio moves by about 9% between process corners, which the trim absorbs at calibration.
+The operating-point runs at other supplies that were made with the earlier 11/12 mix have not been repeated for the present one. The value of the ratio moves by about 9% between process corners, which the trim absorbs at calibration.
 
 The testbench startup ramps vdd from zero through 1 ohm in ramp_us, with every node starting at zero (uic), and gives the time from the end of the ramp until both output currents stay within 1% of their values 60 us later. A run that ends with either current near zero reads 1000 us.
 
 ============= =============== ==============
 Corner        ramp_us = 0.1   ramp_us = 100
 ============= =============== ==============
-tt_1p20V_27C  0.67 us         0 us
+tt_1p20V_27C  0.69 us         0 us
 ss_1p08V_m40C 1.44 us         0 us
-ff_1p32V_85C  0.47 us         0 us
+ff_1p32V_85C  0.50 us         0 us
 ============= =============== ==============
 
 With xms3 scaled to nothing, the core stays at 0.0004 uA at ss_1p08V_m40C for both ramps, so the start-up branch is what starts the core there. At ff_1p32V_85C leakage alone starts it.

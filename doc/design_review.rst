@@ -1,10 +1,11 @@
 Design review
 =============
 
-The table keeps the failing cases found in the plan before design work (R1 to R10) and in a
-second reading of the plan (S1 to S3). Each names the case, its severity, the fix and the
-bench, row or run that covers it. A row name refers to signoff/buffer.toml or the locked
-limits it includes. Items covered by later work say so.
+The table keeps the failing cases found in the plan before design work (R1 to R10), in a
+second reading of the plan (S1 to S3) and in the review of the first cut on the schematic (L1 to
+L6). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+name refers to signoff/buffer.toml or the locked limits it includes, unless it names
+signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +79,10 @@ limits it includes. Items covered by later work say so.
      - ss devices with bcs passives raise the UGB while the output current falls, which costs
        phase margin.
      - costs phase_margin
-     - Output devices sized for gm_out near 6 mS at typical. Not yet mended.
-     - make crossings (sweeps/crossings.toml, corner ss_1p08V_m40C_bcs). The case held: 46.9
-       degrees at 50 pF with vref at 0.35 V. It stands in signoff/pending.
+     - mnf and mp3 are 1.7 times wider, which gives about 6.5 mS of output gm at that
+       crossing (see L1).
+     - signoff/crossings.toml runs loop_gain at ss_1p08V_m40C_bcs at every level and load in
+       CI (row phase_margin there).
    * - R9
      - 66 top runs at a 1 ns step would take about 45 minutes in CI.
      - costs the 30-minute aim
@@ -103,18 +105,19 @@ limits it includes. Items covered by later work say so.
        range is read at the other.
      - blocks the offset in use
      - The DAC reference was built from unit-sized devices, because a 0.5 um unit carries a
-       third more current per width than a wide reference, which set the step at 0.77 mV
-       with its own temperature slope.
-     - held prints drift_mv, the full-range drift from -40 to 85 C (row held_drift, 0.25 mV).
-       It holds at tt_1p20V_27C and ff_1p32V_85C and is missed at ss_1p08V_m40C, which stands
-       in signoff/pending.
+       third more current per width than a wide reference. The mix branch of the bias
+       generator then moved from 11/12 to 10/12 of the CTAT copy, which halved its sensitivity
+       to the ratio of its mirror (see L2).
+     - held prints drift_mv, the full-range drift from -40 to 85 C (row held_drift, 0.25 mV),
+       at the three corners and in signoff/crossings.toml.
    * - S2
      - The specification holds gain, bandwidth, phase margin and PSRR after extraction, while
        the only configuration is of kind models and judges the schematic.
      - blocks sign-off of the drawn core
-     - A configuration of kind analog for the core, with these rows at the same corners,
-       levels and loads, run on the extracted netlist.
-     - Comes with the drawn core. It stands in signoff/pending.
+     - The core is drawn by scripts/layout_core.py. signoff/core.toml (kind analog) holds DRC,
+       LVS, extraction and core_phase_margin on it, and signoff/buffer.toml lists the core as
+       one cell with its layout, so every row there simulates the core extracted by Magic.
+     - signoff/core.toml and every row of signoff/buffer.toml in CI.
    * - S3
      - The phase-margin row can read well while an inner loop (bias-line or cc1 loop) is
        unstable, so a closed loop can oscillate with no second crossover.
@@ -125,3 +128,51 @@ limits it includes. Items covered by later work say so.
        80 degrees or more (see the design failures). step prints ringing_closed_pct and
        ringing_open_pct (rows stability_closed and stability_open), and loop_gain now takes
        the least margin over every 0 dB crossing.
+   * - L1
+     - The worst phase margin over the three corners was 53.6 degrees at 50 pF, and 46.9
+       degrees with ss devices and bcs passives, which leaves no room for the wiring of the
+       drawn core.
+     - blocks phase_margin after extraction
+     - The output stage was re-centred against the UGB spread. mnf copies the 2 um mirror at
+       1 um, and the ratio of their currents halves at -40 C, so the output current was lowest
+       where the UGB is highest. mnf and mp3 are 1.7 times wider and cc1 is 40 um a side.
+     - loop_gain on the extracted core at the three corners (rows phase_margin and
+       core_phase_margin) and at the crossings (signoff/crossings.toml).
+   * - L2
+     - held_drift read 0.40 mV at ss_1p08V_m40C, and no run held a code found on a mismatch
+       sample at one temperature and read it at the other.
+     - blocks the offset in use
+     - The mix branch of the bias generator copies 10/12 of the CTAT current instead of 11/12,
+       with r2, m11 and m12 rebalanced (attempt 2 in the design failures).
+     - held (row held_drift) and held_mismatch, which searches the code on every mismatch
+       sample at -40 C and reads it at 85 C and the reverse (rows held_cold_to_hot and
+       held_hot_to_cold, within 1 mV, 10 samples at each corner).
+   * - L3
+     - The bias-line capacitor acts as extra compensation and does not buy bandwidth or
+       capacitance at equal margin.
+     - costs bandwidth and capacitance
+     - Covered by the model and datasheet work, which compares the core with and without ccb at
+       equal phase margin.
+     - Not run yet.
+   * - L4
+     - The results table printed the untrimmed offset of one sample.
+     - cosmetic
+     - The README prints the least and greatest untrimmed offset over the samples.
+     - The README's table against the sign-off run (row offset_untrimmed).
+   * - L5
+     - The clock gate is an inferred latch and AND gate, which the stock flow times as a latch
+       path without a clock-gating check.
+     - blocks the flow's timing
+     - Covered by the flow work (the kit's integrated clock gate or no gated clock).
+     - Not run yet. The flow rows stand in signoff/pending.
+   * - L6
+     - Where the loop crosses the negative real axis its gain was -6.1 dB at ff_1p32V_85C with
+       5 pF, under a resonance near 60 to 80 MHz at light loads.
+     - blocks stability after extraction
+     - r2 (rppd, about 3.5 kohm) in series with cc2 limits the feed-forward from v1 through cc2
+       into stage 3, which closed a loop from out back to itself in phase at high frequency.
+     - loop_gain prints gain_margin_db at every crossing of the negative real axis (row
+       gain_margin, at least 10 dB, at every corner, level and load, on the extracted core and
+       at the crossings). tests/test_loop_gain.py holds the measurement to three-pole loops and a
+       resonant loop of known margin, each with a single crossing of the axis.
+

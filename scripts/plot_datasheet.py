@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet plots in doc/plots from fresh signoff sim runs at tt_1p20V_27C (schematic)."""
+"""Draws the datasheet plots in doc/plots from fresh signoff sim runs at tt_1p20V_27C (the extracted core, the other blocks on the schematic)."""
 
 import os
 import pathlib
@@ -43,7 +43,7 @@ def calibration():
     axis.plot(time, done / done.max() * 20, linewidth=0.8, label="done (scaled)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("mV, clipped to 25")
-    axis.set_title(f"calibration at {CORNER}, vref 0.3 V, 50 pF, schematic")
+    axis.set_title(f"calibration at {CORNER}, vref 0.3 V, 50 pF, extracted core")
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -62,7 +62,7 @@ def loop_gain():
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_ylim(-60, 100)
     magnitude.legend(fontsize=8)
-    magnitude.set_title(f"unity-gain loop at {CORNER}, vref 0.3 V, schematic")
+    magnitude.set_title(f"unity-gain loop at {CORNER}, vref 0.3 V, extracted core")
     phase.set_ylabel("phase (deg)")
     phase.set_ylim(-360, 10)
     phase.set_xlabel("frequency (Hz)")

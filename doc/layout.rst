@@ -1,0 +1,76 @@
+Drawn core
+==========
+
+The core (amplifier, trim DAC, cc1, cc2, ccb, rc and r2) is drawn by scripts/layout_core.py,
+which places the kit's PCells (SG13_dev) and, for the seven steering inverters, the kit's
+sg13g2_inv_1 layout with explicit coordinates. ``make layout`` writes build/gds/core.gds, and
+scripts/plot_layout.py draws doc/plots/core_layout.png from it. Every size stands in a table at
+the top of the script and follows circuits/amplifier.spice and circuits/trim_dac.spice. LVS
+holds the two together.
+
+.. image:: plots/core_layout.png
+
+Floor plan
+----------
+
+The trim DAC's unit array sits at the bottom, with the steering switches and their inverters
+above it. The NMOS row of the amplifier (mirror, mn2, mn3, mnf) follows, then the PMOS row (input
+pair, mtail, mbias, mp2, mp3d, mp3, and rc and r2 beside mp3). The three MIMs sit in one row
+above the amplifier. Their top plates (TopMetal1) go to v1 and to the bias line, and their
+bottom plates (Metal5) to c1, c2 and out, so the amplifier's wiring stays on Metal1 to Metal4
+under and beside them. Metal4 trunks between the rows carry v1, v2, d3 and out, and Metal4
+tracks above the PMOS row take out, ibias, v1, c2 and c1 to the capacitors.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Arrangement
+   * - input pair
+     - one 18-finger row of two-finger units in ABBA order, with a dummy finger at each end, in
+       its own NWell inside an ntap ring tied to the tail
+   * - stage-1 mirror
+     - md1 mv1 mv1 md1 between end dummies, inside a ptap ring; the dummies sit wholly on d1
+   * - trim DAC
+     - 110 units of 0.5 um by 10 um (63 code units, the half-step unit and 46 reference units)
+       in 5 columns of 22, inside a ring of dummy units tied to vdd. Each binary group takes
+       point-symmetric pairs spread over the array, and the groups of odd count (bit 0 and the
+       half-step unit) take the central pair.
+
+The dummies of the DAC have their own poly on vdd and those of the mirror sit on d1, because
+netgen drops a dummy only when its gate, source and drain share one net.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell, in the order of circuits/core.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - vdd, vss
+     - Metal2 spines at the left edge
+   * - inp, inn
+     - Metal3, from the pair's gate bars
+   * - out, ibias
+     - Metal4 tracks above the PMOS row
+   * - ibias_dac
+     - Metal3 bus of the reference units
+   * - code5 to code0, half
+     - Metal2, at the steering inverters
+
+Checks
+------
+
+signoff/core.toml (kind analog) runs the kit's DRC deck, LVS (Magic and netgen) and the
+extraction of capacitance, then holds core_phase_margin on the extracted core at the three
+corners. scripts/check_rules.py measures two of the kit's rules on the same GDS, independently
+of the kit's deck: every part of an N+ area outside an NWell within 20 um of a substrate tie
+(LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its test,
+tests/test_check_rules.py, draws small layouts just inside and just outside each distance.
+Antennas and metal density are not checked.

@@ -1,7 +1,8 @@
 # Recorded runs
 
 The text files here are written by make targets and committed as they came out, failures
-included. Every figure in them comes from the schematic.
+included. In both runs the core is the drawn layout extracted by Magic, and the other blocks
+are schematics.
 
 | File | Written by | What it holds |
 |---|---|---|
