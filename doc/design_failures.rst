@@ -207,5 +207,10 @@ Wiring capacitance on v1
    the v1 trunk and risers, and the gate bars of mn2 and mnf. The lone 42 um MIM adds only 6 fF
    from its top plate. The extracted phase margin at 50 pF with the first cut's sizes was
    53.6 degrees at ss_1p08V_m40C, the same as the schematic's. The re-centred sizes were chosen
-   on the schematic with its wire loads, which then left the circuit files.
+   on the schematic with its wire loads, which then left the circuit files. With the present
+   sizes the wiring costs 0.4 degrees of phase margin (63.68 degrees on the bare schematic,
+   63.28 degrees extracted, both at ss_1p08V_m40C with 50 pF and vref 0.35 V) and 1.8 percent
+   of UGB (5.87 against 5.77 MHz at ss_1p08V_m40C), while the least gain margin moves from
+   15.18 to 15.36 dB. The schematic figures come from ``signoff sim signoff/buffer.toml
+   loop_gain open_loop --schematic``, the extracted ones from the CI run of signoff/buffer.toml.
 
