@@ -39,9 +39,13 @@ let loop_phase = 180 / pi * cph(loop)
 meas ac loop_lf_deg find loop_phase at=10
 meas ac crossover_hz when loop_db=0
 
-* margin at every 0 dB crossing, since a resonance can cross again above the first
+* phase margin at every 0 dB crossing, since a resonance can cross again above the first, and
+* gain margin wherever the loop crosses the negative real axis, which holds for any phase wrap
 let margins = 180 + loop_phase
+let re_loop = real(loop)
+let im_loop = imag(loop)
 let worst = 1e3
+let worst_gain = 1e3
 let index = 1
 let points = length(loop_db)
 while index < points
@@ -52,20 +56,6 @@ while index < points
       let worst = here
     end
   end
-  let index = index + 1
-end
-* no crossing leaves no figure, so the row reads as not measured
-if worst lt 1e3
-  let phase_margin_deg = worst
-  print phase_margin_deg
-end
-
-* gain margin wherever the loop crosses the negative real axis, which holds for any phase wrap
-let re_loop = real(loop)
-let im_loop = imag(loop)
-let worst_gain = 1e3
-let index = 1
-while index < points
   if ((im_loop[index - 1] ge 0) ne (im_loop[index] ge 0)) and (re_loop[index] lt 0)
     let share = im_loop[index - 1] / (im_loop[index - 1] - im_loop[index])
     let here = -(loop_db[index - 1] + share * (loop_db[index] - loop_db[index - 1]))
@@ -74,6 +64,12 @@ while index < points
     end
   end
   let index = index + 1
+end
+
+* no crossing leaves no figure, so the row reads as not measured
+if worst lt 1e3
+  let phase_margin_deg = worst
+  print phase_margin_deg
 end
 if worst_gain lt 1e3
   let gain_margin_db = worst_gain
