@@ -24,7 +24,7 @@ xmp2 v2 ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * output stage
 xmn3 d3 v2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 xmp3d d3 d3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-* about 40 uA keeps the d3 pole far above the bias-line loop; at 20 uA that loop
+* about 30 uA at typical keeps the d3 pole far above the bias-line loop; at 20 uA that loop
 * peaked above 0 dB near 70 MHz at ff_1p32V_85C with 1 to 5 pF
 xmp3 out d3 vdd vdd sg13_lv_pmos w=170u l=0.5u ng=34
 * 10.6 x driver diode
