@@ -89,8 +89,8 @@ least figures are a phase margin of 58.452 deg and a gain margin of 12.418 dB (s
 50 pF, vref 0.35 V), a UGB of 5.5141 MHz and a DC gain of 79.713 dB.
 
 Rows that are not met, parts that are not built yet and test cases that miss stand in
-signoff/pending. The whole of .ci/run on a clean clone with an empty HOME took 40 min 39 s of
-wall time on 8 cores (1877 s of it in the spec check of signoff/buffer.toml, most of that in the
+signoff/pending. The whole of .ci/run on a clean clone with an empty HOME took 44 min 33 s of
+wall time on 8 cores (2078 s of it in the spec check of signoff/buffer.toml, most of that in the
 66 top runs of about 190 s of CPU each), which misses the 30-minute aim. Its last lines read
 SIGNOFF OPEN for signoff/buffer.toml and SIGNOFF PASS for signoff/core.toml and
 signoff/crossings.toml.
