@@ -1,16 +1,20 @@
 #!/bin/sh
 set -u
 cd "$(dirname "$0")/../.."
-mkdir -p build/logic
+
+# the logic under test; the routed netlist and the kit's cell models can stand in
+sources=${LOGIC_SOURCES:-rtl/sar_logic.sv}
+work=${LOGIC_WORK:-build/logic}
+mkdir -p "$work"
 
 passed=0
 failed=0
 broken=0
 for bench in sar_logic_tb sar_logic_reset_tb; do
-    log=build/logic/$bench.log
+    log=$work/$bench.log
     rm -f "$log"
-    if iverilog -g2012 -o "build/logic/$bench.vvp" rtl/sar_logic.sv "tests/logic/$bench.sv"; then
-        vvp -n "build/logic/$bench.vvp" > "$log" 2>&1
+    if iverilog -g2012 -o "$work/$bench.vvp" $sources "tests/logic/$bench.sv"; then
+        vvp -n "$work/$bench.vvp" > "$log" 2>&1
     fi
 
     grep '^FAIL' "$log" 2>/dev/null

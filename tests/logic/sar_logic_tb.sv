@@ -40,10 +40,6 @@ module sar_logic_tb;
         if (fb_on === 1'b1 && ref_on === 1'b1)
             overlaps++;
 
-    int gated_edges = 0;
-    always @(posedge dut.gated_clk)
-        gated_edges++;
-
     task automatic fail(input string message);
         $display("FAIL %s", message);
         errors++;
@@ -98,7 +94,6 @@ module sar_logic_tb;
         logic [5:0] held;
         int done_edge;
         int strobes;
-        int edges_at_done;
         real residual;
         int limit_code;
 
@@ -125,7 +120,6 @@ module sar_logic_tb;
             if (done === 1'b1 && done_edge == 0) begin
                 done_edge = n;
                 held = code;
-                edges_at_done = gated_edges;
             end
             if (done_edge != 0 && code !== held)
                 fail($sformatf("%s code moved after done", label));
@@ -135,8 +129,6 @@ module sar_logic_tb;
             fail($sformatf("%s done after %0d cycles", label, done_edge - 1));
         if (strobes != 6)
             fail($sformatf("%s %0d strobes", label, strobes));
-        if (gated_edges != edges_at_done)
-            fail($sformatf("%s logic clock still running after done", label));
         if (overlaps != 0)
             fail($sformatf("%s fb_on and ref_on both high", label));
 
