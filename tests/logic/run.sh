@@ -10,15 +10,15 @@ mkdir -p "$work"
 passed=0
 failed=0
 broken=0
-for bench in sar_logic_tb sar_logic_reset_tb; do
+for bench in sar_logic_tb sar_logic_reset_tb buffer_linearity_tb; do
     log=$work/$bench.log
     rm -f "$log"
-    if iverilog -g2012 -o "$work/$bench.vvp" $sources "tests/logic/$bench.sv"; then
+    if iverilog -g2012 -I rtl -o "$work/$bench.vvp" $sources rtl/buffer_model.sv "tests/logic/$bench.sv"; then
         vvp -n "$work/$bench.vvp" > "$log" 2>&1
     fi
 
     grep '^FAIL' "$log" 2>/dev/null
-    grep -E '^[a-z_]+ = [0-9]+$' "$log" 2>/dev/null
+    grep -E '^[a-z_]+ = -?[0-9.]+$' "$log" 2>/dev/null
 
     # a bench that stops before its tally counts as one failure
     tally=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" 2>/dev/null | tail -n 1)

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
+`include "buffer_model_tt_1p20V_27C.svh"
 
 module sar_logic_tb;
 
     localparam real PERIOD = 1000.0;
+    localparam real MODEL_STEP_NS = 50.0;
     localparam int DONE_CYCLES = 58;
     localparam real MARGIN_MV = 1e-3;
 
@@ -18,21 +20,28 @@ module sar_logic_tb;
 
     real offset_mv = 0.0;
     real step_mv = 0.5;
-    real error_mv;
+    real vref = 0.3;
+    real out;
 
     int errors = 0;
     int passed = 0;
     int failed = 0;
 
     sar_logic dut (.*);
+    buffer_model #(`BUFFER_MODEL_TT_1P20V_27C, .TIME_STEP_NS(MODEL_STEP_NS)) model (.*);
 
     always #(PERIOD / 2.0) clk = !clk;
 
-    // buffer stand-in
-    always @* begin
-        error_mv = offset_mv + ($itor(code) - 32.0) * step_mv - (half ? step_mv / 2.0 : 0.0);
-        decision = error_mv > 0.0;
-    end
+    // the model's offset is counted at the reset code, where the half step is on;
+    // offset_mv is the offset at the middle code with it off
+    task automatic set_buffer(input real offset, input real step);
+        offset_mv = offset;
+        step_mv = step;
+        model.offset = 1e-3 * (offset - step / 2.0);
+        model.weight_half = -1e-3 * step / 2.0;
+        for (int k = 0; k < 6; k++)
+            model.weight[k] = 1e-3 * step * (2 ** k);
+    endtask
 
     // switch overlap on both clock phases
     int overlaps = 0;
@@ -88,8 +97,9 @@ module sar_logic_tb;
         repeat (cycles) @(posedge clk);
     endtask
 
-    // one calibration from release, edge by edge, with hold cycles after done
-    task automatic calibrate(input string label, input int stop_edge);
+    // one calibration from release, edge by edge, with hold cycles after done; ideal
+    // weights let the code be checked against the nearest code
+    task automatic calibrate(input string label, input int stop_edge, input bit ideal = 1'b1);
         logic [4:0] expected;
         logic [5:0] held;
         int done_edge;
@@ -132,6 +142,8 @@ module sar_logic_tb;
         if (overlaps != 0)
             fail($sformatf("%s fb_on and ref_on both high", label));
 
+        if (!ideal)
+            return;
         residual = offset_mv + ($itor(code) - 32.0) * step_mv;
         limit_code = saturated_code(offset_mv, step_mv);
         if (limit_code >= 0 ? code !== limit_code
@@ -148,6 +160,45 @@ module sar_logic_tb;
         errors = 0;
     endtask
 
+    // random offsets over the trim range and step errors, against the specification's 1 mV
+    localparam int RECORD_CASES = 1000;
+    localparam real RECORD_LIMIT_MV = 1.0;
+    int record_seed = 11;
+    int record_in_range = 0;
+    int record_misses = 0;
+    real record_worst_mv = 0.0;
+
+    task automatic record_case(input int n);
+        real scale;
+        real low_mv, high_mv, residual_mv;
+        offset_mv = $dist_uniform(record_seed, -16000, 16000) / 1000.0;
+        scale = 1.0 + $dist_uniform(record_seed, -100, 100) / 1000.0;
+        step_mv = 0.5 * scale;
+        model.offset = 1e-3 * (offset_mv - step_mv / 2.0);
+        model.weight_half = -1e-3 * step_mv / 2.0;
+        for (int k = 0; k < 6; k++)
+            model.weight[k] = 1e-3 * step_mv * (2 ** k) * (1.0 + $dist_normal(record_seed, 0, 200) / 10000.0);
+
+        calibrate($sformatf("record %0d", n), 0, 1'b0);
+        residual_mv = 1e3 * model.trim_offset(code, 1'b0);
+        low_mv = 1e3 * model.trim_offset(6'd0, 1'b0);
+        high_mv = 1e3 * model.trim_offset(6'd63, 1'b0);
+
+        if (low_mv <= 0.0 && high_mv >= 0.0) begin
+            record_in_range++;
+            if ($abs(residual_mv) > record_worst_mv)
+                record_worst_mv = $abs(residual_mv);
+            if ($abs(residual_mv) > RECORD_LIMIT_MV) begin
+                record_misses++;
+                fail($sformatf("record %0d offset %.3f mV step %.3f mV code %0d residual %.3f mV",
+                               n, offset_mv, step_mv, code, residual_mv));
+            end
+        end else if (code !== (low_mv > 0.0 ? 6'd0 : 6'd63)) begin
+            record_misses++;
+            fail($sformatf("record %0d offset %.3f mV out of range, code %0d", n, offset_mv, code));
+        end
+    endtask
+
     real steps[3] = '{0.5, 0.475, 0.525};
     int restart_edges[7] = '{3, 11, 14, 16, 40, 57, 64};
 
@@ -157,9 +208,8 @@ module sar_logic_tb;
 
         // offset sweep at three step sizes
         foreach (steps[s]) begin
-            step_mv = steps[s];
-            for (int i = -320; i <= 320; i++) begin
-                offset_mv = i * 0.05;
+            for (int i = -160; i <= 160; i++) begin
+                set_buffer(i * 0.1, steps[s]);
                 calibrate("sweep", 0);
                 assert_reset(2);
                 score();
@@ -167,15 +217,25 @@ module sar_logic_tb;
         end
 
         // restart from reset asserted mid-sequence
-        step_mv = 0.5;
         foreach (restart_edges[r]) begin
-            offset_mv = -7.3 + r * 2.1;
+            set_buffer(-7.3 + r * 2.1, 0.5);
             calibrate("restart", restart_edges[r]);
             assert_reset(3);
             calibrate($sformatf("restart at edge %0d", restart_edges[r]), 0);
             assert_reset(2);
             score();
         end
+
+        // calibration record
+        for (int n = 0; n < RECORD_CASES; n++) begin
+            record_case(n);
+            assert_reset(2);
+            score();
+        end
+        $display("record_cases = %0d", RECORD_CASES);
+        $display("record_in_range = %0d", record_in_range);
+        $display("record_misses = %0d", record_misses);
+        $display("record_worst_mv = %.4f", record_worst_mv);
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);

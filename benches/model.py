@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model from block simulations at one corner, and its UGB against the transistors.
+
+The stages are simulated apart from the amplifier's schematic at the buffer's operating point, the offset and the
+trim steps on the buffer with its extracted core, and the model's UGB into 50 pF is measured in Icarus.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path.cwd()
+AMPLIFIER = ROOT / "circuits/amplifier.spice"
+MODELS = ("sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "rppd")
+LOW_HZ = 100.0
+HIGH_HZ = 1e6
+LAG_HZ = 10e6
+
+
+class Failed(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise Failed(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def devices():
+    """The amplifier's device lines by instance name, with their nodes apart."""
+    found = {}
+    for line in AMPLIFIER.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((i for i, word in enumerate(words) if word in MODELS), None)
+        if model is None:
+            raise Failed(f"no known model on the amplifier's line: {line}")
+        found[words[0].lower()] = (words[1:model], words[model:])
+    return found
+
+
+def copy(amplifier, names, prefix, keep=("vdd", "vss")):
+    """The named devices on nodes renamed with a prefix, the supplies kept."""
+    lines = []
+    for name in names:
+        if name not in amplifier:
+            raise Failed(f"the amplifier has no device {name}")
+        nodes, rest = amplifier[name]
+        nodes = [node if node in keep else f"{prefix}_{node}" for node in nodes]
+        lines.append(" ".join([f"x{prefix}_{name[1:]}"] + nodes + rest))
+    return "\n".join(lines)
+
+
+class Deck:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.cells = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    def run(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{name} deck of the model bench\n.include {self.header}\n.include {self.netlist}\n"
+                        f".include {self.cells}\n{body}\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+            raise Failed(f"ngspice stopped on the {name} deck, see {name}.log")
+        figures = {}
+        for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", result.stdout):
+            figures[match[1]] = float(match[2])
+        return figures
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise Failed(f"the {deck} deck printed no {', '.join(missing)}")
+    return figures
+
+
+def operating_point(deck, vref):
+    """The buffer in the follower with the core's schematic blocks, at the reset code."""
+    body = f"""
+.include {ROOT}/circuits/amplifier.spice
+.include {ROOT}/circuits/trim_dac.spice
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vlevel level 0 {vref}
+rsrc level vref 20k
+cpin vref vss 10p
+xbias vdd vss ibias ibias_dac bias
+xamp vdd vss vref inn out ibias trim_a trim_b amplifier
+xdac vdd vss ibias_dac hi lo lo lo lo lo hi trim_a trim_b trim_dac
+xtiehi hi vdd vss sg13g2_tiehi
+xtielo lo vdd vss sg13g2_tielo
+xsfb vss hi out inn cal_switch
+xsref vss lo vref inn cal_switch
+cl out vss 50p
+.control
+op
+let op_ibias = v(ibias)
+let op_ibias_dac = v(ibias_dac)
+let op_d1 = v(trim_a)
+let op_v1 = v(trim_b)
+let op_v2 = v(xamp.v2)
+let op_out = v(out)
+let op_inn = v(inn)
+print op_ibias op_ibias_dac op_d1 op_v1 op_v2 op_out op_inn
+.endc
+"""
+    return need(deck.run("operating_point", body),
+                ["op_ibias", "op_ibias_dac", "op_d1", "op_v1", "op_v2", "op_out", "op_inn"], "operating point")
+
+
+def stages(deck, amplifier, op, vref):
+    """Each stage alone with its nodes held at the operating point; AC on one source at a time."""
+    sources = {
+        # stage 1 with the trim dac at the reset code
+        "s1_inp": vref, "s1_inn": op["op_inn"], "s1_ibias": op["op_ibias"], "s1_v1": op["op_v1"],
+        "s1_dac": op["op_ibias_dac"],
+        # stage 2
+        "s2_v1": op["op_v1"], "s2_ibias": op["op_ibias"], "s2_v2": op["op_v2"],
+        # stage 3
+        "s3_v2": op["op_v2"], "s3_v1": op["op_v1"], "s3_out": op["op_out"],
+        # bias line, the diode and the bias generator's output
+        "sb_ibias": op["op_ibias"], "sb_dac": op["op_ibias_dac"],
+        # compensation parts and the feedback switch, each across one source
+        "cc1": 0.0, "rc": 0.0, "cc2": 0.0, "r2": 0.0, "ccb": 0.0, "switch": op["op_out"],
+    }
+    lines = [f"v{name} {name} 0 dc {value} ac 0" for name, value in sources.items()]
+    body = "\n".join(lines) + f"""
+.include {ROOT}/circuits/trim_dac.spice
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vswitch_b switch_b 0 dc {op['op_inn']}
+xtiehi hi vdd vss sg13g2_tiehi
+xtielo lo vdd vss sg13g2_tielo
+
+{copy(amplifier, ['xmtail', 'xminn', 'xminp', 'xmd1', 'xmv1'], 's1')}
+xs1_dac vdd vss s1_dac hi lo lo lo lo lo hi s1_d1 s1_v1 trim_dac
+{copy(amplifier, ['xmn2', 'xmp2'], 's2')}
+{copy(amplifier, ['xmn3', 'xmp3d', 'xmp3', 'xmnf'], 's3')}
+{copy(amplifier, ['xmbias'], 'sb')}
+xsb_bias vdd vss sb_ibias sb_dac bias
+
+xpart_cc1 cc1 vss cap_cmim {' '.join(amplifier['xcc1'][1][1:])}
+xpart_rc rc vss vss {' '.join(amplifier['xrc'][1])}
+xpart_cc2 cc2 vss cap_cmim {' '.join(amplifier['xcc2'][1][1:])}
+xpart_r2 r2 vss vss {' '.join(amplifier['xr2'][1])}
+xpart_ccb ccb vss cap_cmim {' '.join(amplifier['xccb'][1][1:])}
+xpart_switch vss hi switch switch_b cal_switch
+
+.control
+op
+"""
+    runs = {
+        "s1_inp": ["s1_v1"], "s1_inn": ["s1_inn"], "s1_ibias": ["s1_ibias"], "s1_v1": ["s1_v1"],
+        "s2_v1": ["s2_v2", "s2_v1"], "s2_ibias": ["s2_v2", "s2_ibias"], "s2_v2": ["s2_v2"],
+        "s3_v2": ["s3_out", "s3_v2"], "s3_v1": ["s3_out", "s3_v1"], "s3_out": ["s3_out"],
+        "sb_ibias": ["sb_ibias"],
+        "cc1": ["cc1"], "rc": ["rc"], "cc2": ["cc2"], "r2": ["r2"], "ccb": ["ccb"], "switch": ["switch"],
+    }
+    control = []
+    for driven, measured in runs.items():
+        control.append(f"alter @v{driven}[acmag] = 1")
+        control.append(f"ac lin 3 {LOW_HZ} {LOW_HZ * 2}")
+        for node in measured:
+            control.append(f"let {driven}__{node}_low_re = real(i(v{node})[0])")
+            control.append(f"print {driven}__{node}_low_re")
+        control.append(f"ac lin 3 {HIGH_HZ} {HIGH_HZ * 2}")
+        for node in measured:
+            control.append(f"let {driven}__{node}_high_im = imag(i(v{node})[0])")
+            control.append(f"print {driven}__{node}_high_im")
+        if driven == "s3_v2":
+            control.append(f"ac lin 3 {LAG_HZ} {LAG_HZ * 2}")
+            control.append("let s3_v2__s3_out_lag_re = real(i(vs3_out)[0])")
+            control.append("let s3_v2__s3_out_lag_im = imag(i(vs3_out)[0])")
+            control.append("print s3_v2__s3_out_lag_re s3_v2__s3_out_lag_im")
+        control.append(f"alter @v{driven}[acmag] = 0")
+    names = []
+    for driven, measured in runs.items():
+        for node in measured:
+            names += [f"{driven}__{node}_low_re", f"{driven}__{node}_high_im"]
+    names += ["s3_v2__s3_out_lag_re", "s3_v2__s3_out_lag_im"]
+    body += "\n".join(control) + "\n.endc\n"
+    figures = need(deck.run("stages", body), names, "stages")
+
+    omega = 2 * math.pi * HIGH_HZ
+
+    def conductance(driven, node=None):
+        return -figures[f"{driven}__{node or driven}_low_re"]
+
+    def capacitance(driven, node=None):
+        return -figures[f"{driven}__{node or driven}_high_im"] / omega
+
+    lag = math.atan2(-figures["s3_v2__s3_out_lag_im"], figures["s3_v2__s3_out_lag_re"])
+    return {
+        "GM1": conductance("s1_inp", "s1_v1"),
+        "G1": conductance("s1_v1"),
+        "C1": capacitance("s1_v1") + capacitance("s2_v1", "s2_v1") + capacitance("s3_v1", "s3_v1"),
+        "GM2": conductance("s2_v1", "s2_v2"),
+        "GM_BIAS": conductance("s2_ibias", "s2_v2"),
+        "G2": conductance("s2_v2"),
+        "C2": capacitance("s2_v2") + capacitance("s3_v2", "s3_v2"),
+        "GM3": -conductance("s3_v2", "s3_out"),
+        "TAU3": math.tan(lag) / (2 * math.pi * LAG_HZ),
+        "GMF": conductance("s3_v1", "s3_out"),
+        "G3": conductance("s3_out"),
+        "C3": capacitance("s3_out"),
+        "G_BIAS": conductance("sb_ibias") + conductance("s1_ibias") + conductance("s2_ibias", "s2_ibias"),
+        "C_BIAS": capacitance("sb_ibias") + capacitance("s1_ibias") + capacitance("s2_ibias", "s2_ibias"),
+        "CC1": capacitance("cc1"),
+        "RC": 1 / conductance("rc"),
+        "CC2": capacitance("cc2"),
+        "R2": 1 / conductance("r2"),
+        "CCB": capacitance("ccb"),
+        "R_SWITCH": 1 / conductance("switch"),
+        "C_INN": capacitance("s1_inn") + capacitance("switch"),
+    }
+
+
+def trim(deck, vref):
+    """Offsets of the buffer with its extracted core in the follower, a code at a time, and the open-loop rails."""
+    settings = {"reset": (0b100000, 1), "zero": (0, 1), "zero_half_off": (0, 0)}
+    settings.update({f"bit{k}": (1 << k, 1) for k in range(6)})
+    pins = [f"code{k}" for k in range(6)] + ["half"]
+    lines = [f"v{pin} {pin}_source 0 dc 0\nr{pin} {pin}_source {pin} 1k" for pin in pins]
+    body = "\n".join(lines) + f"""
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vlevel level 0 {vref}
+rsrc level vref 20k
+cpin vref vss 10p
+vfb fb_source 0 dc {{vdd}}
+rfb fb_source fb 1k
+vref_on ref_source 0 dc 0
+rref_on ref_source ref 1k
+xbias vdd vss ibias ibias_dac bias
+xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half core
+xsfb vss fb out inn cal_switch
+xsref vss ref vref inn cal_switch
+cl out vss 50p
+.control
+"""
+    control = []
+
+    high = environment("SIGNOFF_VDD")
+
+    def set_code(code, half):
+        for k in range(6):
+            control.append(f"alter vcode{k} dc = {high if code >> k & 1 else 0}")
+        control.append(f"alter vhalf dc = {high if half else 0}")
+
+    for name, (code, half) in settings.items():
+        set_code(code, half)
+        control.append("op")
+        control.append(f"let offset_{name} = v(out) - v(vref)")
+        control.append(f"print offset_{name}")
+
+    # open loop, inputs tied to vref, the code driving out to either rail
+    control.append("alter vfb dc = 0")
+    control.append(f"alter vref_on dc = {high}")
+    for name, code in (("low", 0), ("high", 63)):
+        set_code(code, 0 if name == "low" else 1)
+        control.append("op")
+        control.append(f"let rail_{name} = v(out)")
+        control.append(f"print rail_{name}")
+    names = [f"offset_{name}" for name in settings] + ["rail_low", "rail_high"]
+    body += "\n".join(control) + "\n.endc\n"
+    figures = need(deck.run("trim", body), names, "trim")
+
+    base = figures["offset_zero"]
+    parameters = {
+        "OFFSET": figures["offset_reset"],
+        "WEIGHT_HALF": base - figures["offset_zero_half_off"],
+        "OUT_LOW": figures["rail_low"],
+        "OUT_HIGH": figures["rail_high"],
+    }
+    for k in range(6):
+        parameters[f"WEIGHT{k}"] = figures[f"offset_bit{k}"] - base
+    return parameters
+
+
+def transistor_ugb(deck):
+    """The open-loop bench's deck on the same cells, so the figure is the open_loop bench's at this corner."""
+    text = (ROOT / "benches/open_loop.spice").read_text().splitlines()
+    body = "\n".join(line for line in text[1:] if not line.lower().startswith((".include", ".end")) or
+                     line.lower().startswith((".endc",)))
+    return need(deck.run("transistors", body), ["ugb_mhz"], "transistors")["ugb_mhz"]
+
+
+def model_ugb(folder, parameters):
+    """The model's UGB into 50 pF in Icarus, with this corner's parameters as a define."""
+    listing = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+    (folder / "buffer_model_parameters.svh").write_text(
+        f"// generated by benches/model.py at {os.environ.get('SIGNOFF_CORNER', '')}\n"
+        f"`define BUFFER_MODEL_PARAMETERS {listing}\n")
+    build = subprocess.run(["iverilog", "-g2012", f"-DBUFFER_MODEL_PARAMETERS={listing}",
+                            "-o", str(folder / "model_ugb.vvp"),
+                            str(ROOT / "rtl/buffer_model.sv"), str(ROOT / "benches/model_ugb_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise Failed("the model did not build: " + build.stderr.strip())
+    result = subprocess.run(["vvp", "-n", str(folder / "model_ugb.vvp")], capture_output=True, text=True)
+    (folder / "model_ugb.log").write_text(result.stdout + result.stderr)
+    match = re.search(r"(?m)^model_ugb_mhz = (\S+)$", result.stdout)
+    if result.returncode != 0 or not match:
+        raise Failed("the model's UGB run gave no figure, see model_ugb.log")
+    return float(match[1])
+
+
+PRINTED = {
+    "GM1": ("gm1_us", 1e6), "G1": ("g1_us", 1e6), "C1": ("c1_pf", 1e12),
+    "GM2": ("gm2_us", 1e6), "GM_BIAS": ("gm_bias_us", 1e6), "G2": ("g2_us", 1e6), "C2": ("c2_pf", 1e12),
+    "GM3": ("gm3_us", 1e6), "TAU3": ("tau3_ns", 1e9), "GMF": ("gmf_us", 1e6), "G3": ("g3_us", 1e6),
+    "C3": ("c3_pf", 1e12), "G_BIAS": ("g_bias_us", 1e6), "C_BIAS": ("c_bias_pf", 1e12),
+    "CC1": ("cc1_pf", 1e12), "RC": ("rc_kohm", 1e-3), "CC2": ("cc2_pf", 1e12), "R2": ("r2_kohm", 1e-3),
+    "CCB": ("ccb_pf", 1e12), "R_SWITCH": ("r_switch_kohm", 1e-3), "C_INN": ("c_inn_pf", 1e12),
+    "OFFSET": ("offset_mv", 1e3), "WEIGHT_HALF": ("weight_half_mv", 1e3),
+    "OUT_LOW": ("out_low_v", 1), "OUT_HIGH": ("out_high_v", 1),
+}
+PRINTED.update({f"WEIGHT{k}": (f"weight{k}_mv", 1e3) for k in range(6)})
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    vref = 0.3
+    deck = Deck(folder)
+    amplifier = devices()
+
+    op = operating_point(deck, vref)
+    parameters = stages(deck, amplifier, op, vref)
+    parameters.update(trim(deck, vref))
+    parameters.update({"VDD": float(environment("SIGNOFF_VDD")), "VREF0": vref, "V1_0": op["op_v1"],
+                       "V2_0": op["op_v2"]})
+    for name, value in parameters.items():
+        if not math.isfinite(value) or (name.startswith(("G", "C", "R", "TAU")) and value <= 0):
+            raise Failed(f"model parameter {name} = {value} is not a positive number")
+
+    model = model_ugb(folder, parameters)
+    transistors = transistor_ugb(deck)
+
+    for name, (printed, scale) in PRINTED.items():
+        print(f"{printed} = {parameters[name] * scale:.6g}")
+    print(f"model_ugb_mhz = {model:.6g}")
+    print(f"transistor_ugb_mhz = {transistors:.6g}")
+    print(f"ugb_error_pct = {100 * (model - transistors) / transistors:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Failed as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

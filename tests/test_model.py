@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""The model bench's UGB measurement against the model's exact response, and its refusals."""
+
+import cmath
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+from tally import Tally
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests/cases/model_parameters.svh"
+V1, V2, OUT, BIAS, C1_NODE, C2_NODE, D3, INN = range(8)
+
+
+def parameters(text):
+    return {name: float(value) for name, value in re.findall(r"\.(\w+)\(([^)]+)\)", text)}
+
+
+def listing(values):
+    return ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [row[:] + [vector[i]] for i, row in enumerate(matrix)]
+    for column in range(size):
+        best = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[best] = rows[best], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def open_loop(p, frequency, load=50e-12):
+    """out over inp with inn tied through the switch, from the circuit equations of the model."""
+    s = 2j * math.pi * frequency
+    y = [[0j] * 8 for _ in range(8)]
+
+    def branch(a, b, value):
+        y[a][a] += value
+        if b is not None:
+            y[b][b] += value
+            y[a][b] -= value
+            y[b][a] -= value
+
+    branch(V1, None, p["G1"] + s * p["C1"])
+    y[V1][INN] -= p["GM1"]
+    branch(V2, None, p["G2"] + s * p["C2"])
+    y[V2][V1] += p["GM2"]
+    y[V2][BIAS] += p["GM_BIAS"]
+    y[D3][D3] += 1 + s * p["TAU3"]
+    y[D3][V2] -= 1
+    branch(OUT, None, p["G3"] + s * (p["C3"] + load))
+    y[OUT][D3] -= p["GM3"]
+    y[OUT][V1] += p["GMF"]
+    branch(BIAS, None, p["G_BIAS"] + s * p["C_BIAS"])
+    branch(V1, C1_NODE, s * p["CC1"])
+    branch(C1_NODE, OUT, 1 / p["RC"])
+    branch(V1, C2_NODE, s * p["CC2"])
+    branch(C2_NODE, V2, 1 / p["R2"])
+    branch(OUT, BIAS, s * p["CCB"])
+    branch(INN, None, s * p["C_INN"] + 1 / p["R_SWITCH"])
+    drive = [0j] * 8
+    drive[V1] = -p["GM1"]
+    return solve(y, drive)[OUT]
+
+
+def exact_ugb(p):
+    low, high = 1e4, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(open_loop(p, middle)) > 1 else (low, middle)
+    return low
+
+
+def measure(values, folder, define=True):
+    command = ["iverilog", "-g2012", "-o", f"{folder}/ugb.vvp", str(ROOT / "rtl/buffer_model.sv"),
+               str(ROOT / "benches/model_ugb_tb.sv")]
+    if define:
+        command.insert(2, f"-DBUFFER_MODEL_PARAMETERS={listing(values)}")
+    build = subprocess.run(command, capture_output=True, text=True)
+    if build.returncode != 0:
+        return None
+    run = subprocess.run(["vvp", "-n", f"{folder}/ugb.vvp"], capture_output=True, text=True, timeout=600)
+    found = re.search(r"(?m)^model_ugb_mhz = (\S+)$", run.stdout)
+    return float(found[1]) * 1e6 if run.returncode == 0 and found else None
+
+
+def main():
+    tally = Tally()
+    base = parameters(CASE.read_text())
+    with tempfile.TemporaryDirectory() as folder:
+        # known answers, the second with a quarter of the input stage's gm
+        for label, change in (("tt parameters", {}), ("gm1 quartered", {"GM1": base["GM1"] / 4})):
+            values = dict(base, **change)
+            exact = exact_ugb(values)
+            measured = measure(values, folder)
+            good = measured is not None and abs(measured / exact - 1) < 0.03
+            tally.check(f"{label}: measured {measured and measured / 1e6:.4g} MHz, exact {exact / 1e6:.4g} MHz", good)
+
+        # refusals
+        tally.check("no parameters, no build", measure(base, folder, define=False) is None)
+        tally.check("a node without capacitance stops the model", measure(dict(base, C_INN=0.0), folder) is None)
+        tally.check("no input stage, no unity crossing", measure(dict(base, GM1=0.0), folder) is None)
+
+    # the bench itself refuses to run outside signoff
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    outside = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], cwd=ROOT, env=environment,
+                             capture_output=True, text=True)
+    tally.check("the bench fails without signoff's settings", outside.returncode != 0)
+    return tally.close()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
