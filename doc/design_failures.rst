@@ -214,3 +214,47 @@ Wiring capacitance on v1
    15.18 to 15.36 dB. The schematic figures come from ``signoff sim signoff/buffer.toml
    loop_gain open_loop --schematic``, the extracted ones from the CI run of signoff/buffer.toml.
 
+
+Real-number model
+-----------------
+
+UGB read from the output's mean
+   The first cut of the model's UGB run correlated out itself with the drive, and out carries
+   vref and the offset. The window held a fraction of a period too many or too few, so the
+   0.3 V mean leaked into the correlation and the run read 28 MHz whatever the parameters. The
+   window's mean is now taken off before the correlation, and the run reads 7.31 MHz against
+   7.14 MHz from the model's exact response (tests/test_model.py).
+
+Parameters from a stale include
+   The UGB bench first read its parameters through an include file. Icarus searches the
+   working folder ahead of the -I folders, so a copy left in the working folder was read in
+   place of the run's own. The parameters now reach the bench as a define on the command line.
+
+Step time in Icarus
+   A backward-Euler step with the matrices indexed at run time took about 180 us of CPU in
+   Icarus, so a calibration of 70 us in 10 ns steps took over a second and the logic benches
+   over an hour. The step is now exact for held inputs, so 50 ns steps keep the loop's
+   dynamics, and the present switch state's matrices are copied out so that the step's
+   indices are constants. The step takes about 20 us, and the logic benches with 1,000 record
+   cases take about 45 s.
+
+Calibration logic flow
+----------------------
+
+Dummy load in the clock tree
+   The tree builder added an inverter as a dummy load with its output open. It broke the
+   Liberty's minimum capacitance and left a driver without parasitics in the SPEF. The flow
+   now builds the tree with -dont_use_dummy_load, and the timing step fails if any driver
+   lacks parasitics.
+
+Density markers on the routed block
+   The kit's KLayout deck gave the routed block 15 markers, all global density and coverage
+   rules for Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2. These rules hold for
+   a whole die after fill. The flow runs the deck without its density rules, as the deck
+   allows, and prints the density markers apart.
+
+Reset bench stopped by the buffer model
+   Once the logic benches compiled rtl/buffer_model.sv, the reset bench, which does not
+   instantiate it, elaborated the model as a second top level with zero parameters. The model
+   stopped at time 0 and the bench gave no result. Each bench is now compiled with its own
+   name as the only top level (iverilog -s).

@@ -28,13 +28,15 @@ module sar_logic (
     logic       clock_enable;
     logic       gated_clk;
 
-    // clock gate
-    // the enable latch is transparent while clk is low, so gated_clk never gets a short pulse
-    always_latch
-        if (!clk)
-            clock_enable <= !done;
+    // clock gate, closed after done
+    // instantiated because the flow's platform keeps sg13g2_lgcp_1 out of synthesis
+    assign clock_enable = !done;
 
-    assign gated_clk = clk & clock_enable;
+    sg13g2_lgcp_1 clock_gate (
+        .CLK(clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clk)
+    );
 
     // next state decode
     assign next_count = edge_count + 6'd1;

@@ -3,7 +3,8 @@ set -u
 cd "$(dirname "$0")/../.."
 
 # the logic under test; the routed netlist and the kit's cell models can stand in
-sources=${LOGIC_SOURCES:-rtl/sar_logic.sv}
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+sources=${LOGIC_SOURCES:-rtl/sar_logic.sv $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v}
 work=${LOGIC_WORK:-build/logic}
 mkdir -p "$work"
 
@@ -13,8 +14,12 @@ broken=0
 for bench in sar_logic_tb sar_logic_reset_tb buffer_linearity_tb; do
     log=$work/$bench.log
     rm -f "$log"
-    if iverilog -g2012 -I rtl -o "$work/$bench.vvp" $sources rtl/buffer_model.sv "tests/logic/$bench.sv"; then
+    # the kit's cell models draw a 'sorry' for every ifnone path, so the compile log is shown only on failure
+    if iverilog -g2012 -I rtl -s "$bench" -o "$work/$bench.vvp" $sources rtl/buffer_model.sv "tests/logic/$bench.sv" \
+        > "$work/$bench.compile.log" 2>&1; then
         vvp -n "$work/$bench.vvp" > "$log" 2>&1
+    else
+        cat "$work/$bench.compile.log"
     fi
 
     grep '^FAIL' "$log" 2>/dev/null
