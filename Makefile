@@ -3,7 +3,7 @@ CONFIG := signoff/buffer.toml
 CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 
-.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime model_parameters model_fault clean
+.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime model_parameters model_fault ccb_worth plots datasheet clean
 
 all: build
 
@@ -76,6 +76,22 @@ model_fault: build
 	echo 'model bench at tt_1p20V_27C, clean and with tests/faults/bias_mirror_width.patch (make model_fault)' > doc/runs/model_fault.txt
 	{ echo 'figure clean fault'; join -j 1 -o 1.1,1.2,2.2 build/model_fault/clean.txt build/model_fault/fault.txt; } \
 	    | column -t >> doc/runs/model_fault.txt
+
+# the core with and without the bias-line capacitor at equal phase margin, on the schematics,
+# recorded in doc/runs
+ccb_worth: netlists
+	mkdir -p doc/runs
+	$(PYTHON) scripts/ccb_worth.py --jobs 2
+
+# datasheet plots from fresh runs, and the offsets of the last sign-off run of the buffer
+SIGNOFF_RUNS ?= build/signoff
+plots: build
+	$(PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration
+	$(PYTHON) scripts/plot_datasheet.py offset_trim --run $(SIGNOFF_RUNS)/buffer
+
+# results table of the last sign-off runs
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUNS)/buffer $(SIGNOFF_RUNS)/core $(SIGNOFF_RUNS)/crossings
 
 clean:
 	rm -rf build

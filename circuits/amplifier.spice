@@ -35,14 +35,16 @@ xmnf out v1 vss vss sg13_lv_nmos w=476u l=1u ng=68
 
 * compensation
 * top plates on v1 and the bias line, bottom plates on the low-impedance side
-xcc1 v1 c1 cap_cmim w=40u l=40u
+xcc1 v1 c1 cap_cmim w=44u l=44u
 xrc out c1 vss rppd w=1u l=2u b=0
 * about 0.5 kohm; longer ones made the mnf loop through cc1 ring at light loads
 xcc2 v1 c2 cap_cmim w=30u l=30u
 xr2 v2 c2 vss rppd w=1u l=14u b=0
 * about 3.5 kohm; damps the feed-forward from v1 through cc2 into stage 3, which
 * resonated with the output near 80 MHz at 1 pF; above about 20u the inner loop loses cc2
-xccb ibias out cap_cmim w=40u l=40u
-* ccb makes mp2 an inverting current buffer for out
+xccb ibias out cap_cmim w=20u l=20u
+* ccb makes mp2 an inverting current buffer for out. Sized with cc1 at equal phase margin:
+* 20u with cc1 at 44u gives more UGB and less capacitance than 40u with 40u, and keeps
+* about 2.4 dB more gain margin than cc1 alone
 
 .ends amplifier

@@ -48,8 +48,8 @@ reference, so the bias line does not modulate the trim current.
      - Device
      - Value
    * - cc1
-     - cap_cmim 40 um by 40 um
-     - about 2.4 pF
+     - cap_cmim 44 um by 44 um
+     - about 2.9 pF
    * - rc
      - rppd 1 um by 2 um
      - about 0.5 kohm
@@ -60,8 +60,8 @@ reference, so the bias line does not modulate the trim current.
      - rppd 1 um by 14 um
      - about 3.5 kohm
    * - ccb
-     - cap_cmim 40 um by 40 um
-     - about 2.4 pF
+     - cap_cmim 20 um by 20 um
+     - about 0.6 pF
 
 The nulling resistor is kept small and the stage-3 driver fast because two loops inside the
 amplifier ring at light loads otherwise. Through cc1 and rc, mnf sees out through rc into the
@@ -70,6 +70,15 @@ from out through cc1 to v1, through cc2 to v2 and through stage 3 back to out in
 limits it above the zero it makes with cc2 (see the design failures). cc1, cc2 and ccb have
 their top plates on v1 and on the bias line, and their bottom plates, with the larger
 capacitance to the substrate, on the lower-impedance side.
+
+ccb and cc1 are sized together at equal phase margin, on the schematic (recorded run
+ccb_worth, doc/runs/ccb_worth.txt). Against ccb at 40 um, which needs cc1 at 40.5 um for the same
+worst margin, ccb at 20 um with cc1 at 44 um gives 7% more of the least UGB (6.21 against
+5.78 MHz) with 22% less compensation capacitance (4.87 against 6.23 pF at tt). In this
+amplifier ccb does not buy bandwidth or capacitance against cc1 alone: without ccb, cc1 at
+44.5 um reaches the same margin with 13% more UGB and 11% less capacitance. What ccb buys is
+gain margin, since it damps the light-load resonance. The least gain margin over the three
+corners is 14.06 dB with it and 11.70 dB without, and PSRR at 100 kHz stays within 0.3 dB.
 
 The mirror and mn2 are 2 um long because the NMOS output conductance of this kit at a drain
 voltage near 0.3 V hardly falls with length, and the mirror sets the stage-1 gain. mnf is 1 um

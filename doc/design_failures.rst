@@ -258,3 +258,11 @@ Reset bench stopped by the buffer model
    instantiate it, elaborated the model as a second top level with zero parameters. The model
    stopped at time 0 and the bench gave no result. Each bench is now compiled with its own
    name as the only top level (iverilog -s).
+
+Comparator bench stopped under the crossed-gate fault
+   With the comparator's input gates crossed, the comparator bench at ss_1p08V_m40C and vref
+   0.25 V stopped with 'timestep too small' at 3.5 ns on the node inp, so the planted fault gave
+   no value there and was not counted as caught. Both transients of the bench now take a
+   largest step of 0.1 ns in place of 0.2 ns. The faulty copy then decides wrongly in all six
+   runs, and the clean comparator still resolves 0.2 mV both ways at every corner and level,
+   at about twice the CPU time.

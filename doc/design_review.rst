@@ -154,9 +154,14 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - The bias-line capacitor acts as extra compensation and does not buy bandwidth or
        capacitance at equal margin.
      - costs bandwidth and capacitance
-     - Covered by the model and datasheet work, which compares the core with and without ccb at
-       equal phase margin.
-     - Not run yet.
+     - ccb and cc1 were sized together at equal worst phase margin: ccb 20 um and cc1 44 um in
+       place of 40 um and 40 um, which gives 7% more UGB with 22% less compensation
+       capacitance. ccb stays. Against cc1 alone at the same margin it still costs 12% of UGB
+       and 12% more capacitance, and buys 2.4 dB of gain margin. The datasheet says so.
+     - The recorded run ccb_worth (make ccb_worth) on the schematic at the three corners:
+       with and without ccb at equal margin, and eight co-sizings, with UGB, total
+       capacitance, gain margin and PSRR at 1, 10 and 100 kHz. The chosen sizes are held on
+       the extracted core by every row of signoff/buffer.toml and signoff/crossings.toml.
    * - L4
      - The results table printed the untrimmed offset of one sample.
      - cosmetic
@@ -166,8 +171,11 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - The clock gate is an inferred latch and AND gate, which the stock flow times as a latch
        path without a clock-gating check.
      - blocks the flow's timing
-     - Covered by the flow work (the kit's integrated clock gate or no gated clock).
-     - Not run yet. The flow rows stand in signoff/pending.
+     - rtl/sar_logic.sv instantiates the kit's integrated clock gate sg13g2_lgcp_1, whose latch
+       holds the enable while clk is high.
+     - The flow bench (scripts/flow.sh) at the slow and fast corners with a 5% derate (rows
+       flow_violations, flow_setup_slack and flow_hold_slack), and the logic benches and the
+       reset test on the routed netlist (rows routed_logic_bench and routed_logic_reset).
    * - L6
      - Where the loop crosses the negative real axis its gain was -6.1 dB at ff_1p32V_85C with
        5 pF, under a resonance near 60 to 80 MHz at light loads.

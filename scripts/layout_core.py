@@ -21,7 +21,7 @@ SIZES = {
 }
 RC = (1, 2)
 R2 = (1, 14)
-MIMS = {"ccb": 40, "cc2": 30, "cc1": 40}
+MIMS = {"ccb": 20, "cc2": 30, "cc1": 44}
 REF_UNITS = 46
 DAC_COLUMNS = 5
 

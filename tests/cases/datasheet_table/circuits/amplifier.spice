@@ -1,0 +1,2 @@
+.subckt amplifier in out vdd vss
+.ends amplifier

@@ -1,10 +1,13 @@
 # Recorded runs
 
 The text files here are written by make targets and committed as they came out, failures
-included. In both runs the core is the drawn layout extracted by Magic, and the other blocks
-are schematics.
+included. In powerup.txt, cputime.txt and model_fault.txt the core is the drawn layout
+extracted by Magic (model_fault.txt takes the stages from the schematic, as the model bench
+does), and the other blocks are schematics. ccb_worth.txt simulates every block as a schematic.
 
 | File | Written by | What it holds |
 |---|---|---|
 | powerup.txt | make powerup | the whole buffer with its logic from a supply ramp of 0.1 and 100 us, reset released 20 us after vdd is in range, at the three corners |
 | cputime.txt | make cputime | the top bench at ss_1p08V_m40C, nominal and two mismatch samples on one core, with their CPU time |
+| model_fault.txt | make model_fault | the model bench at tt_1p20V_27C on the clean design and on a copy with tests/faults/bias_mirror_width.patch, every parameter side by side |
+| ccb_worth.txt | make ccb_worth | the amplifier core with and without the bias-line capacitor, and with it co-sized with cc1, at the designed worst phase margin, on the schematics of every block at the three corners |
