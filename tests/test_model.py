@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The model bench's UGB measurement against the model's exact response, and its refusals."""
 
-import cmath
 import math
 import os
 import pathlib
