@@ -93,9 +93,10 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        switches.
      - make cputime records the CPU time of the top bench at ss_1p08V_m40C in
        doc/runs/cputime.txt. On the schematic it was about 82 s a run. With the extracted core
-       and the wider output stage it is 567 s for the nominal run and two mismatch samples,
-       about 189 s a run, which misses the budget of 2 CPU minutes, and the spec check of
-       signoff/buffer.toml took 1795 s of wall time in CI. The wall time of the whole CI run is
+       and the wider output stage, make cputime read 630.8 s for the nominal run and two mismatch
+       samples (about 210 s a run, with other runs sharing the machine; 567 s on an idle one
+       before the capacitors were resized), which misses the budget of 2 CPU minutes, and the spec check of
+       signoff/buffer.toml took 2016 s of wall time in the last clean-clone CI run. The wall time of the whole CI run is
        recorded in the README.
    * - R10
      - The current budget was added up wrongly.

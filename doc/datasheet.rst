@@ -1,0 +1,226 @@
+Datasheet
+=========
+
+kunzite-buffer is a self-calibrating common-mode and bias-line buffer for the receiver of an
+optical-link chip in IHP SG13G2. It copies a bias level of 0.25 to 0.35 V onto a line of 1 to
+50 pF from a single 1.08 to 1.32 V supply, with sg13_lv devices only. The amplifier is a
+three-stage pseudo-class-AB design with a PMOS input pair, reverse nested Miller compensation
+with nulling resistors, and bias-line compensation: a cap_cmim from the output to the
+diode-connected bias line makes the second stage's current source an inverting current buffer.
+After reset, a SAR state machine trims the input offset once through a 6-bit current-steering
+DAC with a 0.5 mV step, then closes the loop and holds the code.
+
+.. code-block:: text
+
+     vref ──┬──────────────────────────────┐
+            │                         s_ref│  calibration
+            └──► inp ┌──────────────┐ inn ◄┴──── s_fb ◄──┐  normal
+    bias ─ ibias ──► │ amplifier    │                    │
+    ─ ibias_dac ───► │ + trim DAC   ├──── out ───────────┴──► out ── CL
+    code, half ────► │              │                    │
+                     └──────────────┘        ┌───────────┘
+    clk, rst_n ─► sar_logic ── strobe ─► comparator (out against vref)
+                     ▲  └─ code, half, fb_on, ref_on, done     │
+                     └──────────── decision ◄──────────────────┘
+
+Pins
+----
+
+The analog part is the subcircuit buffer (circuits/buffer.spice) and the logic is the module
+sar_logic (rtl/sar_logic.sv). The chip connects them pin to pin, and sees the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Function
+   * - vdd, vss
+     - buffer, sar_logic
+     - supply
+     - 1.08 to 1.32 V, one supply for both
+   * - vref
+     - buffer
+     - in
+     - level to buffer, 0.25 to 0.35 V
+   * - out
+     - buffer
+     - out
+     - buffered level into 1 to 50 pF
+   * - clk
+     - sar_logic
+     - in
+     - calibration clock, 1 MHz
+   * - rst_n
+     - sar_logic
+     - in
+     - active-low reset, starts a calibration when released
+   * - done
+     - sar_logic
+     - out
+     - high once the code is held and the loop is closed
+   * - code[5:0], half, fb_on, ref_on, strobe, decision
+     - both
+     - internal
+     - between the logic and the buffer
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Level vref
+     - 0.25 to 0.35 V, from a source of 20 kohm with 10 pF at the pin, as in every bench
+   * - Load on out
+     - 1 to 50 pF
+   * - Calibration clock
+     - 1 MHz
+   * - Reset
+     - low for at least one low phase of clk, released away from a rising edge, with vdd in range
+
+Calibration sequence
+--------------------
+
+While rst_n is low, the loop is closed through s_fb, the code rests at 32 with the half-step
+cell on, and done is low. From the release of rst_n, the logic holds the middle code for eight
+cycles, then tries each bit from the most significant down. Each trial presets the loop for
+three cycles with the bit set, opens it for four cycles with both inputs on vref, so that out
+runs away from vref at the amplifier's open-loop gain, and strobes the comparator in the eighth
+cycle. A decision that out is above vref clears the bit. After the six trials the loop closes,
+the half-step cell turns off, which rounds the result to the nearest code, and done rises at
+the end of cycle 58. The code is then held, and the logic's clock stops behind the kit's clock
+gate. The schedule is in the calibration logic's page (doc/sar_logic.rst).
+
+Results
+-------
+
+The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
+sign-off runs of .ci/run on a clean clone at commit 435f0d9, the run that the README's table
+comes from. It names each figure's configuration and source. Typical is the
+nominal run at the corner, or the mean of the samples where a row has only samples. In the
+buffer's configuration the core (amplifier, trim DAC and capacitors) is the drawn layout
+extracted by Magic with capacitance only, and the bias generator, switches, comparator and
+nonoverlap block are schematics. The headroom row simulates the core's schematic, the model row
+compares the model with the extracted core, and the logic rows run in Icarus.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+The plots are drawn by scripts/plot_datasheet.py (``make plots``) from fresh runs of the
+benches at the corners named, with the extracted core, except the offsets, which it reads from
+the buffer's sign-off run of the same CI run.
+
+.. image:: plots/open_loop.png
+
+Open-loop gain and phase into 50 pF at vref 0.3 V, three corners (bench open_loop).
+
+.. image:: plots/phase_margin_load.png
+
+Phase margin in unity gain against load from 1 to 100 pF, three corners and three levels
+(bench loop_gain). The specification's range ends at 50 pF.
+
+.. image:: plots/psrr.png
+
+Supply rejection of the follower against frequency, 50 pF, vref 0.3 V (bench psrr).
+
+.. image:: plots/calibration.png
+
+Calibration at tt_1p20V_27C, vref 0.3 V, 50 pF: out - vref and the trim code against time
+(bench top, the whole buffer with its logic in d_cosim).
+
+.. image:: plots/offset_trim.png
+
+Offset before and after trim over the ten mismatch samples at each corner and level (rows
+offset_untrimmed and offset_trimmed).
+
+.. image:: plots/core_layout.png
+
+The drawn core, 119.6 um by 128.1 um (15,321 um2).
+
+Bias-line compensation
+----------------------
+
+The bias-line capacitor ccb is sized together with cc1 at equal worst phase margin (recorded run
+ccb_worth in doc/runs/ccb_worth.txt, on the schematic of every block, worst over the loads 1 to
+50 pF and both extreme levels). The table compares the design with the amplifier without ccb, cc1
+resized to the same margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - ccb 20 um, cc1 44 um
+     - no ccb, cc1 44.5 um
+   * - Total compensation capacitance
+     - tt_1p20V_27C
+     - 4.87 pF (3236 um2)
+     - 4.33 pF (2880 um2)
+   * - Worst phase margin
+     - ss_1p08V_m40C
+     - 63.79 deg
+     - 64.53 deg
+   * - Least gain margin
+     - ff_1p32V_85C
+     - 14.06 dB
+     - 11.70 dB
+   * - UGB into 50 pF
+     - tt_1p20V_27C
+     - 7.48 MHz
+     - 8.63 MHz
+   * - UGB into 50 pF
+     - ss_1p08V_m40C
+     - 6.21 MHz
+     - 7.03 MHz
+   * - UGB into 50 pF
+     - ff_1p32V_85C
+     - 9.00 MHz
+     - 10.63 MHz
+   * - PSRR at 1 kHz, worst
+     - tt / ss / ff
+     - 93.23 / 87.85 / 89.19 dB
+     - 93.23 / 87.85 / 89.19 dB
+   * - PSRR at 10 kHz, worst
+     - tt / ss / ff
+     - 85.35 / 83.30 / 85.06 dB
+     - 85.36 / 83.39 / 85.06 dB
+   * - PSRR at 100 kHz, worst
+     - tt / ss / ff
+     - 65.89 / 65.10 / 66.94 dB
+     - 66.00 / 65.32 / 67.02 dB
+
+In this amplifier ccb does not buy bandwidth or capacitance at equal margin. ccb feeds the output
+back into v2 through mp2, where it acts on the inner loop, while the UGB is set by cc1 on v1, so
+every picofarad of ccb saves less than its own value of cc1. What it buys is gain margin: it damps
+the resonance at light loads that runs from out through cc1, cc2 and stage 3 back to out, and the
+least gain margin is 2.4 dB higher with it. The sizes were chosen as the best of eight pairs at
+equal margin. Against the first sizes (ccb and cc1 both 40 um), they give 7% more UGB with 22%
+less compensation capacitance. Supply rejection is alike with and without ccb, within 0.3 dB at
+every frequency.
+
+Real-number model
+-----------------
+
+rtl/buffer_model.sv models the buffer at its pins for the chip's simulations (doc/model.rst).
+Its parameters come from block runs at the corner, and its UGB agrees with the transistors within
+the specification's 15% at typical (row model_ugb in the table). The logic benches run around it
+and print two records, both from the model with its typical parameters: the calibration of
+1,000 random offsets with random step errors, and the full code linearity. Their figures are in
+the README.
+
+Not provided
+------------
+
+Power-down with a defined wake-up is later work and is not built. The offset after trim is
+shown on ten mismatch samples at each corner and level, not on a yield run. Noise is not
+characterised, because ngspice has no periodic noise analysis for the clocked comparator.

@@ -36,33 +36,33 @@ corners tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both levels and the loads 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | Open-loop DC gain | at least 75 dB | 80.055 dB | ff_1p32V_85C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Unity-gain bandwidth into 50 pF | at least 5 MHz | 5.7656 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 63.281 deg | ss_1p08V_m40C cload=50p vref=0.35 | loop_gain | met, extracted core |
-| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 63.281 deg | ss_1p08V_m40C cload=50p vref=0.35 | loop_gain | met, extracted core |
-| PSRR at 1 kHz | at least 60 dB | 87.872 dB | ss_1p08V_m40C cload=1p vref=0.35 | psrr | met, extracted core |
-| PSRR at 100 kHz | at least 30 dB | 66.153 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core |
-| PSRR at 100 kHz (stretch) | at least 36 dB | 66.153 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core (stretch) |
+| Unity-gain bandwidth into 50 pF | at least 5 MHz | 6.1095 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted core |
+| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 63.424 deg | ss_1p08V_m40C cload=50p vref=0.35 | loop_gain | met, extracted core |
+| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 63.424 deg | ss_1p08V_m40C cload=50p vref=0.35 | loop_gain | met, extracted core |
+| PSRR at 1 kHz | at least 60 dB | 87.877 dB | ss_1p08V_m40C cload=1p vref=0.35 | psrr | met, extracted core |
+| PSRR at 100 kHz | at least 30 dB | 67.492 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core |
+| PSRR at 100 kHz (stretch) | at least 36 dB | 67.492 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core (stretch) |
 | Buffered level error after calibration, typical corner | at most 1 mV | 0.2514 mV | tt_1p20V_27C vref=0.25 | top | met, extracted core |
 | Buffered level error after calibration | at most 1 mV | 0.2514 mV | tt_1p20V_27C vref=0.25 | top | met, extracted core |
 | Calibration done, 1 MHz clock cycles after reset | at most 64 cycles | 58 cycles | tt_1p20V_27C vref=0.25 | top | met, extracted core |
 | Supply current, calibration done, comparator idle | at most 600 uA | 446.91 uA | tt_1p20V_27C vref=0.35 | top | met, extracted core |
-| Offset after trim, every mismatch sample | at least -1, at most 1 mV | -0.24786 mV | ff_1p32V_85C vref=0.35 sample 10 | top, 10 samples a corner | met, extracted core |
-| Offset before trim, printed | printed | -2.8463 to 1.4446 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
+| Offset after trim, every mismatch sample | at least -1, at most 1 mV | 0.25263 mV | ss_1p08V_m40C vref=0.35 sample 10 | top, 10 samples a corner | met, extracted core |
+| Offset before trim, printed | printed | -2.6143 to -0.34811 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
 | Bias settled after the supply ramp | at most 20 us | 1.4437 us | ss_1p08V_m40C ramp_us=0.1 | startup | met, schematic |
-| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | none | none | model | not built, pending |
-| Self-checking logic bench failures around the model | at most 0 | 0 | tt_1p20V_27C | logic (Icarus) | met |
-| Unknown outputs after reset in Icarus | at most 0 | 0 | tt_1p20V_27C | logic (Icarus) | met |
-| Routing and DRC violations of the logic | at most 0 | none | none | flow | not built, pending |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | none | none | flow | not built, pending |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | none | none | flow | not built, pending |
+| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | 8.576 % | tt_1p20V_27C (model 8.007 MHz, extracted core 7.374 MHz) | model | met, model against extracted core |
+| Self-checking logic bench failures around the model | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
+| Routing and DRC violations of the logic | at most 0 | 0 | routed block | flow | met, routed logic |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 798.69 ns | slow_1p08V_125C | flow | met, routed logic |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1654 ns | fast_1p32V_m40C | flow | met, routed logic |
 | Gain from inp to out is positive | at least 1 | 1 | every corner and level | open_loop | met, extracted core |
 | mnf drain voltage above its saturation voltage | at least 0 mV | 93.556 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic |
-| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 15.357 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0048676 % | ss_1p08V_m40C cload=1p vref=0.35 | step | met, extracted core |
-| Ringing about the output ramp, outer loop open | at most 1 % | 0.094659 % | ff_1p32V_85C cload=1p vref=0.25 | step | met, extracted core |
+| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 14.176 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
+| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0051208 % | ss_1p08V_m40C cload=1p vref=0.25 | step | met, extracted core |
+| Ringing about the output ramp, outer loop open | at most 1 % | 0.083582 % | ff_1p32V_85C cload=5p vref=0.25 | step | met, extracted core |
 | Drift of a full-range code from -40 to 85 C | at most 0.25 mV | 0.13826 mV | ss_1p08V_m40C vref=0.35 | held | met, extracted core |
-| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.68193 mV | ss_1p08V_m40C vref=0.25 sample 4 | held_mismatch, 10 samples a corner | met, extracted core |
-| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | 0.71379 mV | ff_1p32V_85C vref=0.35 sample 8 | held_mismatch, 10 samples a corner | met, extracted core |
+| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.84587 mV | ss_1p08V_m40C vref=0.35 sample 8 | held_mismatch, 10 samples a corner | met, extracted core |
+| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | 0.87699 mV | ss_1p08V_m40C vref=0.25 sample 8 | held_mismatch, 10 samples a corner | met, extracted core |
 | ibias_dac over gm1 at -40 C against 27 C | at least -5, at most 5 % | -0.74031 % | ff_1p32V_85C | bias_tc | met, schematic |
 | ibias_dac over gm1 at 85 C against 27 C | at least -5, at most 5 % | 1.0227 % | ff_1p32V_85C | bias_tc | met, schematic |
 | Decision right for +0.2 mV | at least 1 | 1 | every corner and level | comparator | met, schematic |
@@ -70,30 +70,48 @@ corners tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both levels and the loads 
 | Comparator supply current, strobe low | at most 100 nA | 15.901 nA | ff_1p32V_85C | comparator | met, schematic |
 | Gap from s_fb opening to s_ref closing | at least 1, at most 10 ns | 2.7421 ns | ff_1p32V_85C | nonoverlap | met, schematic |
 | Gap from s_ref opening to s_fb closing | at least 1, at most 10 ns | 2.8236 ns | ff_1p32V_85C | nonoverlap | met, schematic |
+| Logic bench failures on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
+| Unknown outputs after reset on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
 
-The rows from the sign of the gain onward are the project's own, beside the locked ones. The
-logic bench runs around a behavioural stand-in of the buffer (the untrimmed offset plus the
-code times the step), because the real-number model is not built yet.
+The rows from the sign of the gain onward, and the two routed-netlist rows, are the project's
+own, beside the locked ones. The model row compares the real-number model (rtl/buffer_model.sv),
+whose parameters the model bench takes from block runs at the corner, with the open-loop bench
+on the extracted core (doc/model.rst). The logic rows run the calibration logic in Icarus
+around that model. The logic bench also prints two records from the model with its typical
+parameters: 1,000 calibrations of random offsets within ±16 mV and random step errors (fixed
+seed) left at most 0.857 mV among the 972 cases within the trim range, with no miss against
+1 mV, and the full code linearity gives a step of 0.499 mV, a worst DNL of -0.37 step and a
+worst INL of 0.18 step. The flow rows come from scripts/flow.sh, which takes the logic through
+the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate; the routed block's
+density is not judged, because the kit's density rules hold for a whole die after fill
+(doc/sar_logic.rst).
 
 signoff/core.toml (kind analog) passes whole on the drawn core: zero DRC errors in the kit's
-deck, an LVS match of 111 devices and 14 ports, 789 fF of extracted wiring, the phase-margin row
-above and both planted faults caught by LVS. The core measures 129.6 um by 124.1 um
-(16,083 um2). scripts/check_rules.py, the project's own measure of two of the kit's rules, reads
+deck, an LVS match of 111 devices and 14 ports, 788 fF of extracted wiring, the phase-margin row
+above and both planted faults caught by LVS. The core measures 119.6 um by 128.1 um
+(15,321 um2). scripts/check_rules.py, the project's own measure of two of the kit's rules, reads
 13.0 um as the worst distance from N+ to a substrate tie (LU.b, 20 um) and no wide-metal spacing
 violation.
 
 signoff/crossings.toml holds the short benches at the corners that the specification's ranges
 allow outside the three of sign-off: ss devices at -40 C with bcs passives, ff devices at 85 C
 and 1.08 V, and ss devices at 85 C and 1.08 V with wcs passives. Every row there is met. The
-least figures are a phase margin of 58.452 deg and a gain margin of 12.418 dB (ss_1p08V_m40C_bcs,
-50 pF, vref 0.35 V), a UGB of 5.5141 MHz and a DC gain of 79.713 dB.
+least figures are a phase margin of 57.794 deg and a gain margin of 11.657 dB (ss_1p08V_m40C_bcs,
+50 pF, vref 0.35 V), a UGB of 5.9665 MHz and a DC gain of 79.713 dB.
 
-Rows that are not met, parts that are not built yet and test cases that miss stand in
-signoff/pending. The whole of .ci/run on a clean clone with an empty HOME took 44 min 33 s of
-wall time on 8 cores (2078 s of it in the spec check of signoff/buffer.toml, most of that in the
-66 top runs of about 190 s of CPU each), which misses the 30-minute aim. Its last lines read
-SIGNOFF OPEN for signoff/buffer.toml and SIGNOFF PASS for signoff/core.toml and
-signoff/crossings.toml.
+The four planted faults of signoff/buffer.toml are caught: the comparator's input gates crossed
+and the bias generator's output mirror drawn at a quarter of its width (which also moves every
+parameter of the model, doc/runs/model_fault.txt) in circuits, the nonoverlap block's delay
+resistor cut short, and the logic's decision inverted. signoff/core.toml catches a layout fault
+and a schematic slip by LVS. The bias-line capacitor is sized together with cc1 at equal phase
+margin (doc/runs/ccb_worth.txt). It buys 2.4 dB of gain margin but no bandwidth or capacitance
+against cc1 alone, which the datasheet (doc/datasheet.rst) sets out.
+
+signoff/pending holds only power-down, which is later work. The whole of .ci/run on a clean
+clone with an empty HOME took 51 min 20 s of wall time on 8 cores (2016 s of it in the spec
+check of signoff/buffer.toml, most of that in the 66 top runs of about 190 to 210 s of CPU each (make cputime), and
+397 s in its planted faults), which misses the 30-minute aim. Its last lines read SIGNOFF PASS
+for signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml.
 
 ![drawn core](doc/plots/core_layout.png)
 
@@ -108,32 +126,49 @@ logic, then `signoff run` on each configuration in signoff/:
 
     make test
 
-`make powerup` and `make cputime` run the longer sweeps outside CI and write their results to
-doc/runs/. `make layout` draws the core into build/gds/core.gds, and scripts/plot_layout.py
-draws doc/plots/core_layout.png from it. scripts/plot_datasheet.py redraws the plots in doc/plots from fresh
-runs at tt_1p20V_27C and needs matplotlib from PyPI.
+`make powerup`, `make cputime`, `make model_fault` and `make ccb_worth` run the longer sweeps
+outside CI and write their results to doc/runs/. `make model_parameters` rewrites the model's
+typical parameters (rtl/buffer_model_tt_1p20V_27C.svh) that the logic benches read. `make layout`
+draws the core into build/gds/core.gds, and scripts/plot_layout.py draws
+doc/plots/core_layout.png from it. `make plots` redraws the plots in doc/plots through
+scripts/plot_datasheet.py, which needs matplotlib from PyPI. It simulates the open loop, the loop
+gain, the phase margin against load, the supply rejection and the calibration afresh, and it
+draws the offsets before and after trim from the last sign-off run in build/signoff/buffer.
+`make datasheet` writes doc/datasheet_table.rst from the last sign-off runs of the three
+configurations. The datasheet is doc/datasheet.rst.
 
 ![calibration at typical](doc/plots/calibration.png)
 
 ![loop gain at typical](doc/plots/loop_gain.png)
 
+![open-loop gain](doc/plots/open_loop.png)
+
+![phase margin against load](doc/plots/phase_margin_load.png)
+
+![supply rejection](doc/plots/psrr.png)
+
+![offset before and after trim](doc/plots/offset_trim.png)
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python
-module, Magic and netgen (which signoff runs for LVS and extraction), Python 3, make, patch and
+module, Magic and netgen (which signoff runs for LVS and extraction), the stock OpenROAD flow
+in $FLOW_HOME with OpenROAD and OpenSTA, Python 3, make, patch and
 the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges the
 benches against the locked limits in signoff/buffer.limits.toml and signoff/core.limits.toml. Only a run whose last line
-reads SIGNOFF PASS is signed off. While anything stands in signoff/pending the last line reads
-SIGNOFF OPEN or SIGNOFF FAIL.
+reads SIGNOFF PASS is signed off. A check that fails while its item stands in signoff/pending
+gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. Power-down, the one entry there now, is
+no item of a configuration yet.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits | one block a file, hand-written SPICE (the trim DAC is generated by scripts/gen_trim_dac.py) |
-| scripts | the DAC generator, the layout script of the core, the rule script, the plots and the logic build |
-| rtl | the calibration logic in SystemVerilog |
-| benches | ngspice decks that signoff runs |
+| scripts | the DAC generator, the layout script of the core, the rule script, the logic build and the flow script, the bias-line study, the plots and the datasheet's table |
+| rtl | the calibration logic and the real-number model of the buffer in SystemVerilog, with the model's typical parameters (generated) |
+| flow | the OpenROAD flow's configuration and constraints for the calibration logic |
+| benches | ngspice decks that signoff runs, and the model bench with its Icarus testbench |
 | signoff | the configurations (buffer, core, crossings, and the blocks they share in signoff/common), the locked limits and the pending list |
 | tests | unit tests, test cases and planted faults |
 | doc | design notes, the review table (design_review.rst), design failures, recorded runs and plots |
