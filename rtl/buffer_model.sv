@@ -43,7 +43,6 @@ module buffer_model #(
     parameter real WEIGHT4 = 0.0,
     parameter real WEIGHT5 = 0.0,
     parameter real WEIGHT_HALF = 0.0,
-    parameter real COMPARATOR_OFFSET = 0.0,
 
     // operating point, absolute volts
     parameter real VDD = 1.2,
@@ -93,7 +92,6 @@ module buffer_model #(
     real offset;
     real weight [0:5];
     real weight_half;
-    real comparator_offset;
     real input_offset;
 
     initial begin
@@ -105,7 +103,6 @@ module buffer_model #(
         weight[4] = WEIGHT4;
         weight[5] = WEIGHT5;
         weight_half = WEIGHT_HALF;
-        comparator_offset = COMPARATOR_OFFSET;
         decision = 1'b0;
         for (int i = 0; i < N; i++)
             x[i] = 0.0;
@@ -370,6 +367,6 @@ module buffer_model #(
     // strongarm with its set-reset latch: decides on the strobe's rising edge and holds
     always @(posedge strobe)
         if (done !== 1'b1)
-            decision <= out > vref + comparator_offset;
+            decision <= out > vref;
 
 endmodule
