@@ -171,13 +171,12 @@ module sar_logic_tb;
     task automatic record_case(input int n);
         real scale;
         real low_mv, high_mv, residual_mv;
-        offset_mv = $dist_uniform(record_seed, -16000, 16000) / 1000.0;
+        real offset;
+        offset = $dist_uniform(record_seed, -16000, 16000) / 1000.0;
         scale = 1.0 + $dist_uniform(record_seed, -100, 100) / 1000.0;
-        step_mv = 0.5 * scale;
-        model.offset = 1e-3 * (offset_mv - step_mv / 2.0);
-        model.weight_half = -1e-3 * step_mv / 2.0;
+        set_buffer(offset, 0.5 * scale);
         for (int k = 0; k < 6; k++)
-            model.weight[k] = 1e-3 * step_mv * (2 ** k) * (1.0 + $dist_normal(record_seed, 0, 200) / 10000.0);
+            model.weight[k] *= 1.0 + $dist_normal(record_seed, 0, 200) / 10000.0;
 
         calibrate($sformatf("record %0d", n), 0, 1'b0);
         residual_mv = 1e3 * model.trim_offset(code, 1'b0);
