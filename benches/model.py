@@ -85,38 +85,38 @@ def need(figures, names, deck):
     return figures
 
 
+def bench_body(name, control=True):
+    """A bench's deck without its title, includes and end, and without its control section if asked."""
+    lines = []
+    for line in (ROOT / f"benches/{name}.spice").read_text().splitlines()[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control") and not control:
+            break
+        if not word.startswith(".include") and word != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def operating_point(deck, vref):
-    """The buffer in the follower with the core's schematic blocks, at the reset code."""
+    """The headroom bench's follower, with the core's schematic blocks at the reset code."""
     body = f"""
 .include {ROOT}/circuits/amplifier.spice
 .include {ROOT}/circuits/trim_dac.spice
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-vlevel level 0 {vref}
-rsrc level vref 20k
-cpin vref vss 10p
-xbias vdd vss ibias ibias_dac bias
-xamp vdd vss vref inn out ibias trim_a trim_b amplifier
-xdac vdd vss ibias_dac hi lo lo lo lo lo hi trim_a trim_b trim_dac
-xtiehi hi vdd vss sg13g2_tiehi
-xtielo lo vdd vss sg13g2_tielo
-xsfb vss hi out inn cal_switch
-xsref vss lo vref inn cal_switch
-cl out vss 50p
+{bench_body("headroom", control=False)}
+.param vref={vref}
 .control
 op
 let op_ibias = v(ibias)
 let op_ibias_dac = v(ibias_dac)
-let op_d1 = v(trim_a)
 let op_v1 = v(trim_b)
 let op_v2 = v(xamp.v2)
 let op_out = v(out)
 let op_inn = v(inn)
-print op_ibias op_ibias_dac op_d1 op_v1 op_v2 op_out op_inn
+print op_ibias op_ibias_dac op_v1 op_v2 op_out op_inn
 .endc
 """
     return need(deck.run("operating_point", body),
-                ["op_ibias", "op_ibias_dac", "op_d1", "op_v1", "op_v2", "op_out", "op_inn"], "operating point")
+                ["op_ibias", "op_ibias_dac", "op_v1", "op_v2", "op_out", "op_inn"], "operating point")
 
 
 def stages(deck, amplifier, op, vref):
@@ -168,7 +168,9 @@ op
         "cc1": ["cc1"], "rc": ["rc"], "cc2": ["cc2"], "r2": ["r2"], "ccb": ["ccb"], "switch": ["switch"],
     }
     control = []
+    names = ["s3_v2__s3_out_lag_re", "s3_v2__s3_out_lag_im"]
     for driven, measured in runs.items():
+        names += [f"{driven}__{node}_{part}" for node in measured for part in ("low_re", "high_im")]
         control.append(f"alter @v{driven}[acmag] = 1")
         control.append(f"ac lin 3 {LOW_HZ} {LOW_HZ * 2}")
         for node in measured:
@@ -184,11 +186,6 @@ op
             control.append("let s3_v2__s3_out_lag_im = imag(i(vs3_out)[0])")
             control.append("print s3_v2__s3_out_lag_re s3_v2__s3_out_lag_im")
         control.append(f"alter @v{driven}[acmag] = 0")
-    names = []
-    for driven, measured in runs.items():
-        for node in measured:
-            names += [f"{driven}__{node}_low_re", f"{driven}__{node}_high_im"]
-    names += ["s3_v2__s3_out_lag_re", "s3_v2__s3_out_lag_im"]
     body += "\n".join(control) + "\n.endc\n"
     figures = need(deck.run("stages", body), names, "stages")
 
@@ -290,10 +287,7 @@ cl out vss 50p
 
 def transistor_ugb(deck):
     """The open-loop bench's deck on the same cells, so the figure is the open_loop bench's at this corner."""
-    text = (ROOT / "benches/open_loop.spice").read_text().splitlines()
-    body = "\n".join(line for line in text[1:] if not line.lower().startswith((".include", ".end")) or
-                     line.lower().startswith((".endc",)))
-    return need(deck.run("transistors", body), ["ugb_mhz"], "transistors")["ugb_mhz"]
+    return need(deck.run("transistors", bench_body("open_loop")), ["ugb_mhz"], "transistors")["ugb_mhz"]
 
 
 def model_ugb(folder, parameters):
