@@ -24,7 +24,7 @@ module model_ugb_tb;
     initial vref = model.VREF0;
 
     // open-loop gain from the follower's response, a = t / (1 - t), by correlation over whole
-    // periods; the window's mean comes off first, since out carries vref and the offset
+    // periods; the window's mean is taken off, since out carries vref and the offset
     task automatic loop_gain(input real frequency, output real magnitude);
         real omega;
         real settle_ns;
@@ -33,7 +33,7 @@ module model_ugb_tb;
         real out_sum, cos_sum, sin_sum;
         int samples;
         real t_re, t_im, d_re, d_im, a_re, a_im, denominator;
-        real phase;
+        real phase, sine, cosine;
         int periods;
         omega = 2.0 * PI * frequency;
         periods = 4 + int'(2e-6 * frequency);
@@ -49,16 +49,18 @@ module model_ugb_tb;
         samples = 0;
         for (real t = 0.0; t < settle_ns + measure_ns; t += STEP_NS) begin
             phase = omega * t * 1e-9;
-            vref = model.VREF0 + AMPLITUDE * $sin(phase);
+            sine = $sin(phase);
+            cosine = $cos(phase);
+            vref = model.VREF0 + AMPLITUDE * sine;
             #(STEP_NS);
             if (t >= settle_ns) begin
-                in_re += (vref - model.VREF0) * $cos(phase);
-                in_im -= (vref - model.VREF0) * $sin(phase);
-                out_re += out * $cos(phase);
-                out_im -= out * $sin(phase);
+                in_re += (vref - model.VREF0) * cosine;
+                in_im -= (vref - model.VREF0) * sine;
+                out_re += out * cosine;
+                out_im -= out * sine;
                 out_sum += out;
-                cos_sum += $cos(phase);
-                sin_sum += $sin(phase);
+                cos_sum += cosine;
+                sin_sum += sine;
                 samples++;
             end
         end
