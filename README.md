@@ -112,10 +112,11 @@ clone with an empty HOME took 51 min 20 s of wall time on 8 cores (2016 s of it 
 check of signoff/buffer.toml, most of that in the 66 top runs of about 190 to 210 s of CPU each (make cputime), and
 397 s in its planted faults), which misses the 30-minute aim. Its last lines read SIGNOFF PASS
 for signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml. That run was at commit
-435f0d9. After it, the model lost a comparator-offset parameter that no bench set, and the
-logic bench's calibration record sets the model through the same task as the sweep. The model
-bench run again gave the same 8.576%, the logic benches printed the same figures, and the unit
-tests of the model and of the logic runner pass.
+435f0d9. After it, the model lost a comparator-offset parameter that no bench set, the logic
+bench's calibration record sets the model through the same task as the sweep, the model bench
+takes its follower and open-loop decks from the headroom and open_loop benches, and the model's
+UGB bench takes each sample's sine once. The model bench run again gave the same 8.576% with
+every parameter unchanged, the logic benches printed the same figures, and the unit tests pass.
 
 ![drawn core](doc/plots/core_layout.png)
 
