@@ -107,16 +107,17 @@ and a schematic slip by LVS. The bias-line capacitor is sized together with cc1 
 margin (doc/runs/ccb_worth.txt). It buys 2.4 dB of gain margin but no bandwidth or capacitance
 against cc1 alone, which the datasheet (doc/datasheet.rst) sets out.
 
-signoff/pending holds only power-down, which is later work. The whole of .ci/run on a clean
-clone with an empty HOME took 51 min 20 s of wall time on 8 cores (2016 s of it in the spec
-check of signoff/buffer.toml, most of that in the 66 top runs of about 190 to 210 s of CPU each (make cputime), and
-397 s in its planted faults), which misses the 30-minute aim. Its last lines read SIGNOFF PASS
-for signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml. That run was at commit
-435f0d9. After it, the model lost a comparator-offset parameter that no bench set, the logic
-bench's calibration record sets the model through the same task as the sweep, the model bench
-takes its follower and open-loop decks from the headroom and open_loop benches, and the model's
-UGB bench takes each sample's sine once. The model bench run again gave the same 8.576% with
-every parameter unchanged, the logic benches printed the same figures, and the unit tests pass.
+signoff/pending holds only power-down, which is later work. The figures come from .ci/run on
+a clean clone with an empty HOME at commit 435f0d9, which took 51 min 20 s of wall time on 8
+cores (2016 s of it in the spec check of signoff/buffer.toml, most of that in the 66 top runs of
+about 190 to 210 s of CPU each (make cputime), and 397 s in its planted faults). After it, the
+model lost a comparator-offset parameter that no bench set, the logic bench's calibration
+record sets the model through the same task as the sweep, the model bench takes its follower
+and open-loop decks from the headroom and open_loop benches, and the model's UGB bench takes
+each sample's sine once. .ci/run on a clean clone at commit 346403d, with those changes, gave
+the same tables for all three configurations, figure for figure, in 68 min 33 s of wall time
+(2869 s in the buffer's spec check, 484 s in its faults). Both runs miss the 30-minute aim, and
+both end SIGNOFF PASS for signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml.
 
 ![drawn core](doc/plots/core_layout.png)
 
