@@ -122,6 +122,7 @@ class Mos:
 
     def __init__(self, kind, x, y, finger_width, length, fingers):
         self.x, self.y, self.l = x, y, length
+        self.fingers = fingers
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.3
         self.top = y + finger_width
@@ -368,44 +369,90 @@ def draw_dump(x, y, rail_y):
 
 # amplifier
 
+RING_GAP = 1.5
+NTAP_RISE = 6.8
+RC_GAP = 3
+
+
 def fingers_of(name):
     w, l, ng = SIZES[name]
     return w / ng, l, ng
 
 
-def draw_amplifier(y_nmos, trim_b_y, pins):
-    """Stage devices in an NMOS row above the DAC and a PMOS row above that; returns where each net that goes on
-    to the capacitors rises in Metal3, from which layer and through which stops."""
-    y_pmos = y_nmos + 19
-    ring_gap = 1.5
+def nmos_device(name, x, y, extend=(0, 0)):
+    """An NMOS of the lower row, gates joined in a bar above and sources down to the ptap bar; returns it and the
+    bar's y."""
+    wf, l, ng = fingers_of(name)
+    device = Mos("nmos", x, y, wf, l, ng)
+    bar = device.gate_bar(range(ng), "top", extend)
+    device.rail(range(0, ng + 1, 2), y - 1.2)
+    return device, bar
 
-    # mirror, fingers md1 mv1 mv1 md1 between end dummies, in a ptap ring; the strips run
-    # d1 d1 vss v1 vss d1 d1, and the dummies sit on d1 with their gates too, so netgen drops them as shorted
-    wf, l, ng = fingers_of("md1")
-    mirror = Mos("nmos", 2.5, y_nmos, wf, l, 6)
-    mirror_right = mirror.right + ring_gap + 1
-    guard_ring("ptap1", 0, y_nmos - 2, mirror_right, mirror.top + ring_gap + 1)
+
+def pmos_device(name, x, y):
+    """A PMOS of the upper row, sources up to the ntap bar and gates joined in a bar below."""
+    wf, l, ng = fingers_of(name)
+    device = Mos("pmos", x, y, wf, l, ng)
+    device.rail(range(0, ng + 1, 2), y + NTAP_RISE + 0.2)
+    device.gate_bar(range(ng), "bottom")
+    return device
+
+
+def tie_diode(device):
+    via(device.strip(1), device.y - 0.6, "Metal1", "Metal2")
+    vline("Metal2", device.strip(1), device.y - 0.6, device.y + 2.5, 0.3)
+
+
+class Trunks:
+    """Metal4 tracks between the rows, one a net, each drawn across every x that joins it."""
+
+    def __init__(self, y_nmos):
+        self.y = {"v1": y_nmos + 10, "v2": y_nmos + 14.5, "d3": y_nmos + 16, "out": y_nmos + 17.3}
+        self.ends = {net: [] for net in self.y}
+
+    def join(self, net, x):
+        self.ends[net].append(x)
+
+    def riser(self, net, x, y, layer):
+        """A riser between the trunk and a bus or bar at y in the layer given."""
+        riser(x, y, self.y[net], [(y, layer), (self.y[net], "Metal4")])
+        self.join(net, x)
+
+    def draw(self):
+        for net, y in self.y.items():
+            hline("Metal4", min(self.ends[net]) - 0.3, max(self.ends[net]) + 0.3, y, 0.6)
+
+
+def draw_mirror(y):
+    """xmd1 and xmv1 in a ptap ring; returns the mirror and the ring's right edge."""
+    # fingers md1 mv1 mv1 md1 between end dummies; the strips run d1 d1 vss v1 vss d1 d1, and the dummies
+    # sit on d1 with their gates too, so netgen drops them as shorted
+    wf, l, _ = fingers_of("md1")
+    mirror = Mos("nmos", 2.5, y, wf, l, 6)
+    right = mirror.right + RING_GAP + 1
+    guard_ring("ptap1", 0, y - 2, right, mirror.top + RING_GAP + 1)
     mirror.gate_bar(range(6), "top")
-    mirror.rail([2, 4], y_nmos - 1.2)
-    mirror.bus([0, 1, 5, 6], y_nmos + 4.5)
-    mirror.bus([3], y_nmos + 1.5)
+    mirror.rail([2, 4], y - 1.2)
+    mirror.bus([0, 1, 5, 6], y + 4.5)
+    mirror.bus([3], y + 1.5)
     via(mirror.gate(1), mirror.top + 0.6, "Metal1", "Metal2")
-    vline("Metal2", mirror.gate(1), y_nmos + 4.5, mirror.top + 0.6, 0.3)
+    vline("Metal2", mirror.gate(1), y + 4.5, mirror.top + 0.6, 0.3)
+    return mirror, right
 
-    # input pair, ABBA in two-finger units with end dummies, in its own NWell and ntap ring
+
+def draw_input_pair(y, pins):
+    """xminn and xminp, ABBA in two-finger units with end dummies, in their own NWell and ntap ring; returns the
+    pair and the ring's box."""
     wf, l, ng = fingers_of("min")
     units = ("ABBA" * ng)[:ng]
-    pair = Mos("pmos", 2.5, y_pmos, wf, l, 2 * ng + 2)
-    pair_end = pair.strip(2 * ng + 2)
-    ring_right = pair.right + ring_gap + 1
-    ring_box = (0, y_pmos - ring_gap - 1, ring_right, pair.top + ring_gap + 1)
-    guard_ring("ntap1", *ring_box)
-    rect("NWell", *ring_box)
+    pair = Mos("pmos", 2.5, y, wf, l, 2 * ng + 2)
+    ring = (0, y - RING_GAP - 1, pair.right + RING_GAP + 1, pair.top + RING_GAP + 1)
+    guard_ring("ntap1", *ring)
+    rect("NWell", *ring)
+
+    # gates, each dummy's on its outer strip
     a_fingers = [1 + 2 * i + j for i, u in enumerate(units) if u == "A" for j in (0, 1)]
     b_fingers = [1 + 2 * i + j for i, u in enumerate(units) if u == "B" for j in (0, 1)]
-    a_drains = [2 + 2 * i for i, u in enumerate(units) if u == "A"]
-    b_drains = [2 + 2 * i for i, u in enumerate(units) if u == "B"]
-    tails = [k for k in range(2 * ng + 3) if k not in a_drains + b_drains]
     inn_y = pair.gate_bar(a_fingers, "top")
     inp_y = pair.gate_bar(b_fingers, "bottom")
     for k, strip in ((0, 0), (2 * ng + 1, 2 * ng + 2)):
@@ -414,128 +461,160 @@ def draw_amplifier(y_nmos, trim_b_y, pins):
         rect("Metal1", min(pair.strip(strip), pair.gate(k)) - 0.15, pair.top + 0.4,
              max(pair.strip(strip), pair.gate(k)) + 0.15, pair.top + 0.8)
         pair.rail([strip], pair.top + 0.5)
-    tail_y = pair.bus(tails, y_pmos + 1.5, 0.6, extend=(pair.strip(0) - 0.5 + 0.145, 0))
-    via(0.5, tail_y, "Metal1", "Metal2")
-    pair.bus(a_drains, y_pmos + 5, 0.6)
-    pair.bus(b_drains, y_pmos + 8.5, 0.6)
-    for y, name, finger in ((inn_y, "inn", a_fingers[0]), (inp_y, "inp", b_fingers[0])):
+
+    # tail, also on the ring, then d1 and v1
+    a_drains = [2 + 2 * i for i, u in enumerate(units) if u == "A"]
+    b_drains = [2 + 2 * i for i, u in enumerate(units) if u == "B"]
+    tails = [k for k in range(2 * ng + 3) if k not in a_drains + b_drains]
+    pair.bus(tails, y + 1.5, 0.6, extend=(pair.strip(0) - 0.5 + 0.145, 0))
+    via(0.5, y + 1.5, "Metal1", "Metal2")
+    pair.bus(a_drains, y + 5, 0.6)
+    pair.bus(b_drains, y + 8.5, 0.6)
+
+    # inputs out to the left
+    for gate_y, name, finger in ((inn_y, "inn", a_fingers[0]), (inp_y, "inp", b_fingers[0])):
         x = pair.gate(finger)
-        via(x, y, "Metal1", "Metal3")
-        hline("Metal3", -7, x + 0.2, y, 0.4)
-        pins[name] = ("Metal3", -6.5, y)
+        via(x, gate_y, "Metal1", "Metal3")
+        hline("Metal3", -7, x + 0.2, gate_y, 0.4)
+        pins[name] = ("Metal3", -6.5, gate_y)
+    return pair, ring
 
-    # d1 and v1 between the pair and the mirror
-    v1_x = mirror.strip(3)
-    d1_x = mirror.strip(5)
-    riser(d1_x, y_nmos + 4.5, y_pmos + 5, [(y_nmos + 4.5, "Metal2"), (y_pmos + 5, "Metal2")])
 
-    # second stage, output devices, each with its sources down to the ptap bar
-    wf, l, ng = fingers_of("mn2")
-    mn2 = Mos("nmos", mirror_right + 1.2, y_nmos, wf, l, ng)
-    mn2_bar = mn2.gate_bar(range(ng), "top")
-    mn2.rail(range(0, ng + 1, 2), y_nmos - 1.2)
-    mn2.bus(range(1, ng, 2), y_nmos + 6)
+def draw_bias_line(x, y, pair):
+    """xmtail and xmbias at the head of the PMOS row, the tail bus running on from the pair's."""
+    mtail = pmos_device("mtail", x, y)
+    mbias = pmos_device("mbias", mtail.right + 1.5, y)
+    mtail.bus(range(1, mtail.fingers + 1, 2), y + 1.5, 0.6, extend=(mtail.strip(1) - pair.strip(pair.fingers), 0))
+    mbias.bus([1], y + 2.5, 0.5)
+    tie_diode(mbias)
+    return mtail, mbias
 
-    wf, l, ng = fingers_of("mn3")
-    mn3 = Mos("nmos", mn2.right + 1.5, y_nmos, wf, l, ng)
-    mn3_bar = mn3.gate_bar(range(ng), "top", extend=(0, 1.3))
-    mn3.rail(range(0, ng + 1, 2), y_nmos - 1.2)
-    mn3.bus(range(1, ng, 2), y_nmos + 2, 0.4)
+
+def draw_stage2(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
+    mn2, bar = nmos_device("mn2", x_nmos, y_nmos)
+    mn2.bus(range(1, mn2.fingers, 2), y_nmos + 6)
+    trunks.riser("v1", mn2.gate(2), bar, "Metal1")
+    trunks.riser("v2", mn2.strip(mn2.fingers - 1), y_nmos + 6, "Metal2")
+
+    mp2 = pmos_device("mp2", x_pmos, y_pmos)
+    mp2.bus(range(1, mp2.fingers, 2), y_pmos + 3)
+    trunks.riser("v2", mp2.strip(1), y_pmos + 3, "Metal2")
+    return mn2, mp2
+
+
+def draw_driver(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
+    """xmn3 and its diode load xmp3d, on d3."""
+    mn3, bar = nmos_device("mn3", x_nmos, y_nmos, extend=(0, 1.3))
+    mn3.bus(range(1, mn3.fingers, 2), y_nmos + 2, 0.4)
+    trunks.riser("v2", mn3.right + 1.0, bar, "Metal1")
+    trunks.riser("d3", mn3.strip(1), y_nmos + 2, "Metal2")
+
+    mp3d = pmos_device("mp3d", x_pmos, y_pmos)
+    mp3d.bus(range(1, mp3d.fingers, 2), y_pmos + 2)
+    tie_diode(mp3d)
+    trunks.riser("d3", mp3d.strip(1), y_pmos - 0.6, "Metal1")
+    return mn3, mp3d
+
+
+def draw_output_stage(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
+    """xmp3, its out bus running on to rc, and xmnf in two rows of fingers whose gates meet between them."""
+    mp3 = pmos_device("mp3", x_pmos, y_pmos)
+    last = mp3.strip(mp3.fingers - 1)
+    out_y = mp3.bus(range(1, mp3.fingers, 2), y_pmos + 2.5, 0.5, extend=(0, mp3.right + RC_GAP + 0.5 - last))
 
     wf, l, ng = fingers_of("mnf")
     half = ng // 2
-    x = mn3.right + 2.5
-    mnf_low = Mos("nmos", x, y_nmos, wf, l, half)
-    mnf_high = Mos("nmos", x, mnf_low.top + 1.2, wf, l, half)
-    mnf_bar = mnf_low.gate_bar(range(half), "top", extend=(0, 0.4))
+    mnf = Mos("nmos", x_nmos, y_nmos, wf, l, half)
+    mnf_high = Mos("nmos", x_nmos, mnf.top + 1.2, wf, l, half)
+    bar = mnf.gate_bar(range(half), "top", extend=(0, 0.4))
     mnf_high.gate_bar(range(half), "bottom")
-    mnf_low.rail(range(0, half + 1, 2), y_nmos - 1.2)
+    mnf.rail(range(0, half + 1, 2), y_nmos - 1.2)
     top_tap = mnf_high.top + 0.8
     mnf_high.rail(range(0, half + 1, 2), top_tap + 0.2)
-    out_low = mnf_low.bus(range(1, half, 2), y_nmos + wf / 2)
+    out_low = mnf.bus(range(1, half, 2), y_nmos + wf / 2)
     out_high = mnf_high.bus(range(1, half, 2), mnf_high.y + wf / 2)
 
-    # substrate taps of the NMOS row
-    tap_right = mnf_low.right + 1.5
-    tap_bar("ptap1", mirror_right, y_nmos - 2, tap_right + 1, y_nmos - 1)
-    side_bar("ptap1", tap_right, y_nmos - 1, tap_right + 1, top_tap)
-    tap_bar("ptap1", mnf_low.x - 0.5, top_tap, tap_right + 1, top_tap + 1)
-    rect("Metal1", mirror_right - 1, y_nmos - 1.92, tap_right + 0.92, y_nmos - 1.08)
-    rect("Metal1", tap_right + 0.08, y_nmos - 1.92, tap_right + 0.92, top_tap + 0.92)
-    rect("Metal1", mnf_low.x - 0.42, top_tap + 0.08, tap_right + 0.92, top_tap + 0.92)
+    # out up through both rows of mnf
+    x = mnf.strip(half // 2 if (half // 2) % 2 else half // 2 + 1)
+    riser(x, out_low, trunks.y["out"], [(out_low, "Metal2"), (out_high, "Metal2"), (trunks.y["out"], "Metal4")])
+    trunks.join("out", x)
+    return {"mp3": mp3, "out_y": out_y, "mnf": mnf, "mnf_bar": bar, "top_tap": top_tap}
 
-    # PMOS row: sources up to the ntap bar, gates in bars below
-    top_bar = y_pmos + 6.8
-    x = ring_right + 3
-    devices = {}
-    for name in ("mtail", "mbias", "mp2", "mp3d", "mp3"):
-        wf, l, ng = fingers_of(name)
-        device = Mos("pmos", x, y_pmos, wf, l, ng)
-        device.rail(range(0, ng + 1, 2), top_bar + 0.2)
-        devices[name] = device
-        x = device.right + 1.5
-    mtail, mbias, mp2, mp3d, mp3 = (devices[n] for n in ("mtail", "mbias", "mp2", "mp3d", "mp3"))
+
+def draw_resistor(size, x, y, bottom):
+    """An rppd whose lower contact lands on the bus or trunk at y in the layer given; returns where its upper
+    contact is."""
+    place(pcell("rppd", w=um(size[0]), l=um(size[1]), b="0"), x, y + 0.28)
+    via(x + 0.5, y, "Metal1", bottom)
+    top = y + 0.28 + size[1] + 0.28
+    via(x + 0.5, top, "Metal1", "Metal3")
+    return x + 0.5, top
+
+
+def draw_nmos_taps(x, y, mnf, top_tap):
+    """The ptap bars of the NMOS row from the mirror's ring to beyond xmnf, and over it."""
+    right = mnf.right + 1.5
+    tap_bar("ptap1", x, y - 2, right + 1, y - 1)
+    side_bar("ptap1", right, y - 1, right + 1, top_tap)
+    tap_bar("ptap1", mnf.x - 0.5, top_tap, right + 1, top_tap + 1)
+    rect("Metal1", x - 1, y - 1.92, right + 0.92, y - 1.08)
+    rect("Metal1", right + 0.08, y - 1.92, right + 0.92, top_tap + 0.92)
+    rect("Metal1", mnf.x - 0.42, top_tap + 0.08, right + 0.92, top_tap + 0.92)
+
+
+def draw_amplifier(y_nmos, trim_b_y, pins):
+    """Stage devices in an NMOS row above the DAC and a PMOS row above that; returns where each net that goes on
+    to the capacitors rises in Metal3, from which layer and through which stops."""
+    y_pmos = y_nmos + 19
     ibias_y = y_pmos - 0.6
-    for device, name in ((mtail, "mtail"), (mbias, "mbias"), (mp2, "mp2"), (mp3d, "mp3d"), (mp3, "mp3")):
-        device.gate_bar(range(SIZES[name][2]), "bottom")
-    rect("Metal1", mtail.gate(0), ibias_y - 0.2, mp2.gate(SIZES["mp2"][2] - 1), ibias_y + 0.2)
-    rect("Metal1", mp3d.gate(0), ibias_y - 0.2, mp3.gate(SIZES["mp3"][2] - 1), ibias_y + 0.2)
-    mtail.bus(range(1, SIZES["mtail"][2] + 1, 2), tail_y, 0.6, extend=(mtail.strip(1) - pair_end, 0))
-    mbias.bus([1], y_pmos + 2.5, 0.5)
-    mp2.bus(range(1, SIZES["mp2"][2], 2), y_pmos + 3)
-    mp3d.bus(range(1, SIZES["mp3d"][2], 2), y_pmos + 2)
-    for device in (mbias, mp3d):
-        via(device.strip(1), ibias_y, "Metal1", "Metal2")
-        vline("Metal2", device.strip(1), ibias_y, device.y + 2.5, 0.3)
-    rc_x = mp3.right + 3
-    out_y = mp3.bus(range(1, SIZES["mp3"][2], 2), y_pmos + 2.5, 0.5,
-                    extend=(0, rc_x + 0.5 - mp3.strip(SIZES["mp3"][2] - 1)))
+    top_bar = y_pmos + NTAP_RISE
+    trunks = Trunks(y_nmos)
+
+    # input stage and bias line
+    mirror, nmos_x = draw_mirror(y_nmos)
+    pair, ring = draw_input_pair(y_pmos, pins)
+    mtail, mbias = draw_bias_line(ring[2] + 3, y_pmos, pair)
+
+    # d1 and v1 between the pair and the mirror
+    d1_x, v1_x = mirror.strip(5), mirror.strip(3)
+    riser(d1_x, y_nmos + 4.5, y_pmos + 5, [(y_nmos + 4.5, "Metal2"), (y_pmos + 5, "Metal2")])
+    riser(v1_x, trim_b_y, y_pmos + 8.5,
+          [(y_nmos + 1.5, "Metal2"), (trunks.y["v1"], "Metal4"), (y_pmos + 8.5, "Metal2")])
+    trunks.join("v1", v1_x)
+
+    # second and output stages
+    mn2, mp2 = draw_stage2(nmos_x + 1.2, y_nmos, mbias.right + 1.5, y_pmos, trunks)
+    mn3, mp3d = draw_driver(mn2.right + 1.5, y_nmos, mp2.right + 1.5, y_pmos, trunks)
+    output = draw_output_stage(mn3.right + 2.5, y_nmos, mp3d.right + 1.5, y_pmos, trunks)
+    mp3, mnf = output["mp3"], output["mnf"]
+
+    # bias line and d3 along the PMOS gate bars
+    rect("Metal1", mtail.gate(0), ibias_y - 0.2, mp2.gate(mp2.fingers - 1), ibias_y + 0.2)
+    rect("Metal1", mp3d.gate(0), ibias_y - 0.2, mp3.gate(mp3.fingers - 1), ibias_y + 0.2)
+
+    # taps and wells
+    draw_nmos_taps(nmos_x, y_nmos, mnf, output["top_tap"])
     tap_bar("ntap1", mtail.x - 0.5, top_bar, mp3.right + 0.5, top_bar + 1)
     rect("NWell", mtail.x - 1.5, y_pmos - 1.2, mp3.right + 1.3, top_bar + 1.24)
 
-    # trunks in Metal4 between the rows
-    trunk = {"v1": y_nmos + 10, "v2": y_nmos + 14.5, "d3": y_nmos + 16, "out": y_nmos + 17.3}
+    # rc on out, r2 on v2
+    rc_x = mp3.right + RC_GAP
+    c1_x, c1_y = draw_resistor(RC, rc_x, output["out_y"], "Metal2")
+    c2_x, c2_y = draw_resistor(R2, rc_x + 3, trunks.y["v2"], "Metal4")
+    trunks.join("v2", c2_x)
 
-    # rc, bottom end on the out bus
-    place(pcell("rppd", w=um(RC[0]), l=um(RC[1]), b="0"), rc_x, out_y + 0.28)
-    via(rc_x + 0.5, out_y, "Metal1", "Metal2")
-    rc_top = out_y + 0.28 + RC[1] + 0.28
-    via(rc_x + 0.5, rc_top, "Metal1", "Metal3")
-
-    # r2 beside rc, bottom end on the v2 trunk
-    r2_x = rc_x + 3
-    place(pcell("rppd", w=um(R2[0]), l=um(R2[1]), b="0"), r2_x, trunk["v2"] + 0.28)
-    via(r2_x + 0.5, trunk["v2"], "Metal1", "Metal4")
-    r2_top = trunk["v2"] + 0.28 + R2[1] + 0.28
-    via(r2_x + 0.5, r2_top, "Metal1", "Metal3")
-
-    v1_up = mnf_low.gate(half - 1) + 0.6
-    riser(v1_x, trim_b_y, y_pmos + 8.5,
-          [(y_nmos + 1.5, "Metal2"), (trunk["v1"], "Metal4"), (y_pmos + 8.5, "Metal2")])
-    riser(mn2.gate(2), trunk["v1"], mn2_bar, [(trunk["v1"], "Metal4"), (mn2_bar, "Metal1")])
-    hline("Metal4", v1_x - 0.3, v1_up + 0.3, trunk["v1"], 0.6)
-
-    v2_x = [mn2.strip(SIZES["mn2"][2] - 1), mn3.right + 1.0, mp2.strip(1), r2_x + 0.5]
-    riser(v2_x[0], y_nmos + 6, trunk["v2"], [(y_nmos + 6, "Metal2"), (trunk["v2"], "Metal4")])
-    riser(v2_x[1], mn3_bar, trunk["v2"], [(mn3_bar, "Metal1"), (trunk["v2"], "Metal4")])
-    riser(v2_x[2], trunk["v2"], y_pmos + 3, [(trunk["v2"], "Metal4"), (y_pmos + 3, "Metal2")])
-    hline("Metal4", v2_x[0] - 0.3, v2_x[3] + 0.3, trunk["v2"], 0.6)
-
-    d3_x = [mn3.strip(1), mp3d.strip(1)]
-    riser(d3_x[0], y_nmos + 2, trunk["d3"], [(y_nmos + 2, "Metal2"), (trunk["d3"], "Metal4")])
-    riser(d3_x[1], trunk["d3"], ibias_y, [(trunk["d3"], "Metal4"), (ibias_y, "Metal1")])
-    hline("Metal4", d3_x[0] - 0.3, d3_x[1] + 0.3, trunk["d3"], 0.6)
-
-    out_x = [mnf_low.strip(half // 2 if (half // 2) % 2 else half // 2 + 1), mp3.strip(1)]
-    riser(out_x[0], out_low, trunk["out"], [(out_low, "Metal2"), (out_high, "Metal2"), (trunk["out"], "Metal4")])
-    hline("Metal4", out_x[0] - 0.3, out_x[1] + 0.3, trunk["out"], 0.6)
+    # risers to the capacitors
+    up = {"v1": mnf.gate(mnf.fingers - 1) + 0.6, "c2": c2_x, "ibias": mbias.strip(1), "out": mp3.strip(1), "c1": c1_x}
+    trunks.join("v1", up["v1"])
+    trunks.join("out", up["out"])
+    trunks.draw()
 
     return {
-        "top": ring_box[3], "ntap_y": top_bar + 0.5, "ntap_x": mtail.x - 0.5,
-        "up": {"v1": v1_up, "c2": r2_x + 0.5, "ibias": mbias.strip(1), "out": out_x[1], "c1": rc_x + 0.5},
-        "from": {"v1": mnf_bar, "c2": r2_top, "ibias": ibias_y, "out": trunk["out"], "c1": rc_top},
-        "through": {"v1": [(trunk["v1"], "Metal4")], "c2": [],
-                    "ibias": [(y_pmos + 2.5, "Metal2")], "out": [(out_y, "Metal2")], "c1": []},
+        "top": ring[3], "ntap_y": top_bar + 0.5, "ntap_x": mtail.x - 0.5,
+        "up": up,
+        "from": {"v1": output["mnf_bar"], "c2": c2_y, "ibias": ibias_y, "out": trunks.y["out"], "c1": c1_y},
+        "through": {"v1": [(trunks.y["v1"], "Metal4")], "c2": [],
+                    "ibias": [(y_pmos + 2.5, "Metal2")], "out": [(output["out_y"], "Metal2")], "c1": []},
         "first": {"v1": "Metal1", "c2": "Metal3", "ibias": "Metal1", "out": "Metal4", "c1": "Metal3"},
         "d1_x": d1_x, "d1_y": y_nmos + 4.5, "v1_x": v1_x,
     }
