@@ -147,6 +147,77 @@ offset_untrimmed and offset_trimmed).
 
 The drawn core, 119.6 um by 128.1 um (15,321 um2).
 
+Output noise
+------------
+
+Once done is high the buffer is a continuous-time follower with the switches still and the
+comparator idle, so its output noise is that of a small-signal noise analysis (bench noise).
+The bench holds the middle code with the half-step cell dumped, drives vref through the 20 kohm
+and 10 pF source and takes the noise at out. The figures include the thermal noise of the source
+resistance (18.2 nV/rtHz at 27 C). The table gives the larger of the two values at vref 0.25 and
+0.35 V, which differ by less than 2%. They come from
+``signoff sim signoff/buffer.toml noise --corner CORNER --at cload=1p,50p --at vref=0.25,0.35
+--samples 0 -j 2`` at each corner, on the working tree of commit 7f7163b with the noise bench added,
+with the core extracted from its layout (capacitance only) and the other blocks as schematics.
+
+.. list-table:: Output noise, follower in hold, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - 1 kHz (nV/rtHz)
+     - 100 kHz (nV/rtHz)
+     - 1 MHz (nV/rtHz)
+     - 1 kHz to 10 MHz (uV rms)
+   * - tt_1p20V_27C
+     - 1 pF
+     - 163.3
+     - 31.3
+     - 26.0
+     - 92.9
+   * - tt_1p20V_27C
+     - 50 pF
+     - 163.3
+     - 31.3
+     - 26.1
+     - 102.3
+   * - ss_1p08V_m40C
+     - 1 pF
+     - 150.3
+     - 29.3
+     - 24.8
+     - 82.6
+   * - ss_1p08V_m40C
+     - 50 pF
+     - 150.3
+     - 29.3
+     - 25.0
+     - 93.7
+   * - ff_1p32V_85C
+     - 1 pF
+     - 169.7
+     - 32.8
+     - 27.1
+     - 102.5
+   * - ff_1p32V_85C
+     - 50 pF
+     - 169.7
+     - 32.8
+     - 27.2
+     - 111.2
+
+At 1 kHz the noise is almost wholly the flicker noise of the input pair and the stage-1 mirror.
+At 100 kHz the source resistance and the thermal noise of the same devices make up most of it.
+Up to 1 MHz the load hardly changes the density. It shapes the peak near the loop's unity-gain
+frequency, which makes the integrated figure larger at 50 pF. The contributors and the cost of
+lowering the flicker part are in the amplifier page (doc/amplifier.rst, Noise).
+
+.. image:: plots/noise.png
+
+Output noise density at tt_1p20V_27C, vref 0.3 V, 1 and 50 pF, extracted core (bench noise,
+drawn by ``scripts/plot_datasheet.py noise`` on the same working tree). The shaded band is the
+one that the integrated figure covers.
+
 Bias-line compensation
 ----------------------
 
@@ -222,5 +293,4 @@ Not provided
 ------------
 
 Power-down with a defined wake-up is later work and is not built. The offset after trim is
-shown on ten mismatch samples at each corner and level, not on a yield run. Noise is not
-characterised, because ngspice has no periodic noise analysis for the clocked comparator.
+shown on ten mismatch samples at each corner and level, not on a yield run.

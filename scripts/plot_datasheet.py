@@ -214,6 +214,25 @@ def psrr():
     save(figure, "psrr.png")
 
 
+def noise():
+    out = simulate("noise", "noise", [TYPICAL], "vref=0.3", "cload=1p,50p")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    folders = {re.search(r"cload_([\d.]+)p_", folder.name)[1]: folder for folder in (out / "spec/noise").glob(f"{TYPICAL}_*")}
+    if sorted(folders, key=float) != ["1", "50"]:
+        sys.exit(f"plot_datasheet: expected runs of noise at 1 and 50 pF in {out}, found {sorted(folders)}")
+    for load in sorted(folders, key=float):
+        frequency, (density,) = rerun(out, folders[load], ["density"])
+        axis.loglog(frequency, density * 1e9, linewidth=0.8, label=f"{load} pF")
+    axis.axvspan(1e3, 1e7, color="grey", alpha=0.1, label="band of the integrated figure")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title(f"output noise of the follower in hold at {TYPICAL}, vref 0.3 V\nnominal runs, {source(out, 'noise')}",
+                   fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    save(figure, "noise.png")
+
+
 def offset_trim(run):
     run = pathlib.Path(run)
     if not (run / "report.json").is_file():
@@ -258,7 +277,7 @@ def main():
     global PLOTS, REUSE
     parser = argparse.ArgumentParser()
     parser.add_argument("plots", nargs="*", choices=["all", "open_loop", "loop_gain", "phase_margin_load", "psrr",
-                                                     "calibration", "offset_trim"], default="all")
+                                                     "noise", "calibration", "offset_trim"], default="all")
     parser.add_argument("--run", default=str(ROOT / "build/signoff/buffer"),
                         help="sign-off run folder that offset_trim reads")
     parser.add_argument("--folder", default=str(PLOTS), help="folder that the plots go to")
@@ -270,7 +289,7 @@ def main():
     chosen = arguments.plots if isinstance(arguments.plots, list) and arguments.plots else ["all"]
     PLOTS.mkdir(parents=True, exist_ok=True)
     drawers = {"open_loop": open_loop, "loop_gain": loop_gain, "phase_margin_load": phase_margin_load, "psrr": psrr,
-               "calibration": calibration, "offset_trim": lambda: offset_trim(arguments.run)}
+               "noise": noise, "calibration": calibration, "offset_trim": lambda: offset_trim(arguments.run)}
     for name, draw in drawers.items():
         if name in chosen or "all" in chosen:
             draw()
