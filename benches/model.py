@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model from block simulations at one corner, and its UGB against the transistors.
 
-The stages are simulated apart from the amplifier's schematic at the buffer's operating point, the offset and the
-trim steps on the buffer with its extracted core, and the model's UGB into 50 pF is measured in Icarus.
+The stages are simulated apart from the amplifier's schematic at the buffer's operating point, with the wiring of the
+extracted core added node by node, the offset and the trim steps on the buffer with its extracted core, and the
+model's UGB into 50 pF is measured in Icarus.
 """
 
 import math
@@ -14,10 +15,22 @@ import sys
 
 ROOT = pathlib.Path.cwd()
 AMPLIFIER = ROOT / "circuits/amplifier.spice"
+CORE = ROOT / "circuits/core.spice"
 MODELS = ("sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "rppd")
 LOW_HZ = 100.0
 HIGH_HZ = 1e6
 LAG_HZ = 10e6
+
+# wiring of the extracted core by the amplifier's net names: across two of the model's nodes, to ground on one, or
+# on a net inside a stage's copy. c1 and c2 sit behind rc and r2, within 0.1 ns of out and v2 with their wiring, so
+# theirs goes onto out and v2.
+ACROSS = {
+    frozenset(("v1", "c1")): "CC1", frozenset(("v1", "c2")): "CC2", frozenset(("out", "ibias")): "CCB",
+    frozenset(("v1", "out")): "C_V1_OUT", frozenset(("v1", "v2")): "C_V1_V2", frozenset(("ibias", "v2")): "C_BIAS_V2",
+}
+GROUND = {"v1": "C1", "v2": "C2", "out": "C3", "ibias": "C_BIAS", "inn": "C_INN", "c1": "C3", "c2": "C2"}
+INSIDE = {"d1": "s1_d1", "tail": "s1_tail", "d3": "s3_d3"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class Failed(Exception):
@@ -43,6 +56,70 @@ def devices():
             raise Failed(f"no known model on the amplifier's line: {line}")
         found[words[0].lower()] = (words[1:model], words[model:])
     return found
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)[a-z]*", word.lower())
+    if not match:
+        raise Failed(f"no value in {word}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def wiring(netlist):
+    """The extracted core's wiring capacitance on the amplifier's nets, none where the core is its schematic."""
+    text = pathlib.Path(netlist).read_text().replace("\n+", " ")
+    block = re.search(r"(?ims)^\.subckt\s+core\s(.*?)^\.ends", text)
+    if not block:
+        raise Failed(f"{netlist} has no core")
+    lines = [line.split() for line in block[1].splitlines() if line.split() and not line.startswith("*")]
+    if any(words[0].lower().startswith("x") and words[-1] == "amplifier" for words in lines):
+        return {}, {}, 0.0
+
+    # the amplifier's nets under their names in the extracted core
+    instances = [words for words in (line.split() for line in CORE.read_text().splitlines())
+                 if words and words[0].lower().startswith("x") and words[-1] == "amplifier"]
+    header = next((line.split() for line in AMPLIFIER.read_text().splitlines()
+                   if line.lower().startswith(".subckt amplifier")), None)
+    if len(instances) != 1 or header is None or len(header) != len(instances[0]):
+        raise Failed("the core's schematic does not hold one amplifier with its ports")
+    names = dict(zip(header[2:], instances[0][1:-1]))
+    for nodes, _ in devices().values():
+        for node in nodes:
+            names.setdefault(node, f"{instances[0][0].lower()}_{node}")
+    wanted = {net for pair in ACROSS for net in pair} | set(GROUND) | set(INSIDE)
+    present = set(lines[0]) | {word for words in lines[1:] for word in words[1:]}
+    missing = sorted(net for net in wanted if names.get(net) not in present)
+    if missing:
+        raise Failed(f"the extracted core has no net for {', '.join(missing)}")
+    nets = {names[net]: net for net in wanted}
+
+    parameters, inside, total = {}, {}, 0.0
+    for words in lines[1:]:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise Failed(f"no value on the extracted core's line: {' '.join(words)}")
+        ends = [nets.get(word) for word in words[1:3]]
+        value = number(words[3])
+        if frozenset(ends) in ACROSS:
+            name = ACROSS[frozenset(ends)]
+            parameters[name] = parameters.get(name, 0.0) + value
+            total += value
+            continue
+
+        # a part across c1 and out, or c2 and v2, is left out with its resistor
+        if ends[0] in GROUND and GROUND[ends[0]] == GROUND.get(ends[1]):
+            continue
+        for net in ends:
+            if net in GROUND:
+                parameters[GROUND[net]] = parameters.get(GROUND[net], 0.0) + value
+            elif net in INSIDE:
+                inside[INSIDE[net]] = inside.get(INSIDE[net], 0.0) + value
+        if any(ends):
+            total += value
+    if not parameters:
+        raise Failed("the extracted core has no wiring capacitance on the amplifier's nets")
+    return parameters, inside, total
 
 
 def copy(amplifier, names, prefix, keep=("vdd", "vss")):
@@ -119,7 +196,7 @@ print op_ibias op_ibias_dac op_v1 op_v2 op_out op_inn
                 ["op_ibias", "op_ibias_dac", "op_v1", "op_v2", "op_out", "op_inn"], "operating point")
 
 
-def stages(deck, amplifier, op, vref):
+def stages(deck, amplifier, op, vref, inside):
     """Each stage alone with its nodes held at the operating point; AC on one source at a time."""
     sources = {
         # stage 1 with the trim dac at the reset code
@@ -135,6 +212,7 @@ def stages(deck, amplifier, op, vref):
         "cc1": 0.0, "rc": 0.0, "cc2": 0.0, "r2": 0.0, "ccb": 0.0, "switch": op["op_out"],
     }
     lines = [f"v{name} {name} 0 dc {value} ac 0" for name, value in sources.items()]
+    wires = "\n".join(f"cwire_{node} {node} 0 {value:.6g}" for node, value in inside.items())
     body = "\n".join(lines) + f"""
 .include {ROOT}/circuits/trim_dac.spice
 vsup vdd 0 {{vdd}}
@@ -156,14 +234,15 @@ xpart_cc2 cc2 vss cap_cmim {' '.join(amplifier['xcc2'][1][1:])}
 xpart_r2 r2 vss vss {' '.join(amplifier['xr2'][1])}
 xpart_ccb ccb vss cap_cmim {' '.join(amplifier['xccb'][1][1:])}
 xpart_switch vss hi switch switch_b cal_switch
+{wires}
 
 .control
 op
 """
     runs = {
         "s1_inp": ["s1_v1"], "s1_inn": ["s1_inn"], "s1_ibias": ["s1_ibias"], "s1_v1": ["s1_v1"],
-        "s2_v1": ["s2_v2", "s2_v1"], "s2_ibias": ["s2_v2", "s2_ibias"], "s2_v2": ["s2_v2"],
-        "s3_v2": ["s3_out", "s3_v2"], "s3_v1": ["s3_out", "s3_v1"], "s3_out": ["s3_out"],
+        "s2_v1": ["s2_v2", "s2_v1"], "s2_ibias": ["s2_v2", "s2_ibias"], "s2_v2": ["s2_v2", "s2_v1", "s2_ibias"],
+        "s3_v2": ["s3_out", "s3_v2"], "s3_v1": ["s3_out", "s3_v1"], "s3_out": ["s3_out", "s3_v1"],
         "sb_ibias": ["sb_ibias"],
         "cc1": ["cc1"], "rc": ["rc"], "cc2": ["cc2"], "r2": ["r2"], "ccb": ["ccb"], "switch": ["switch"],
     }
@@ -197,22 +276,30 @@ op
     def capacitance(driven, node=None):
         return -figures[f"{driven}__{node or driven}_high_im"] / omega
 
+    # gate-drain capacitance from the drain driven, since the gate driven adds the channel's transcapacitance; each
+    # was counted to ground on both sides with the other side held
     lag = math.atan2(-figures["s3_v2__s3_out_lag_im"], figures["s3_v2__s3_out_lag_re"])
+    mnf = -capacitance("s3_out", "s3_v1")
+    mn2 = -capacitance("s2_v2", "s2_v1")
+    mp2 = -capacitance("s2_v2", "s2_ibias")
     return {
         "GM1": conductance("s1_inp", "s1_v1"),
         "G1": conductance("s1_v1"),
-        "C1": capacitance("s1_v1") + capacitance("s2_v1", "s2_v1") + capacitance("s3_v1", "s3_v1"),
+        "C1": capacitance("s1_v1") + capacitance("s2_v1", "s2_v1") + capacitance("s3_v1", "s3_v1") - mnf - mn2,
         "GM2": conductance("s2_v1", "s2_v2"),
         "GM_BIAS": conductance("s2_ibias", "s2_v2"),
         "G2": conductance("s2_v2"),
-        "C2": capacitance("s2_v2") + capacitance("s3_v2", "s3_v2"),
+        "C2": capacitance("s2_v2") + capacitance("s3_v2", "s3_v2") - mn2 - mp2,
         "GM3": -conductance("s3_v2", "s3_out"),
         "TAU3": math.tan(lag) / (2 * math.pi * LAG_HZ),
         "GMF": conductance("s3_v1", "s3_out"),
         "G3": conductance("s3_out"),
-        "C3": capacitance("s3_out"),
+        "C3": capacitance("s3_out") - mnf,
         "G_BIAS": conductance("sb_ibias") + conductance("s1_ibias") + conductance("s2_ibias", "s2_ibias"),
-        "C_BIAS": capacitance("sb_ibias") + capacitance("s1_ibias") + capacitance("s2_ibias", "s2_ibias"),
+        "C_BIAS": capacitance("sb_ibias") + capacitance("s1_ibias") + capacitance("s2_ibias", "s2_ibias") - mp2,
+        "C_V1_OUT": mnf,
+        "C_V1_V2": mn2,
+        "C_BIAS_V2": mp2,
         "CC1": capacitance("cc1"),
         "RC": 1 / conductance("rc"),
         "CC2": capacitance("cc2"),
@@ -316,7 +403,8 @@ PRINTED = {
     "GM3": ("gm3_us", 1e6), "TAU3": ("tau3_ns", 1e9), "GMF": ("gmf_us", 1e6), "G3": ("g3_us", 1e6),
     "C3": ("c3_pf", 1e12), "G_BIAS": ("g_bias_us", 1e6), "C_BIAS": ("c_bias_pf", 1e12),
     "CC1": ("cc1_pf", 1e12), "RC": ("rc_kohm", 1e-3), "CC2": ("cc2_pf", 1e12), "R2": ("r2_kohm", 1e-3),
-    "CCB": ("ccb_pf", 1e12), "R_SWITCH": ("r_switch_kohm", 1e-3), "C_INN": ("c_inn_pf", 1e12),
+    "CCB": ("ccb_pf", 1e12), "C_V1_OUT": ("c_v1_out_pf", 1e12), "C_V1_V2": ("c_v1_v2_pf", 1e12),
+    "C_BIAS_V2": ("c_bias_v2_pf", 1e12), "R_SWITCH": ("r_switch_kohm", 1e-3), "C_INN": ("c_inn_pf", 1e12),
     "OFFSET": ("offset_mv", 1e3), "WEIGHT_HALF": ("weight_half_mv", 1e3),
     "OUT_LOW": ("out_low_v", 1), "OUT_HIGH": ("out_high_v", 1),
 }
@@ -329,8 +417,11 @@ def main():
     deck = Deck(folder)
     amplifier = devices()
 
+    added, inside, wire = wiring(deck.netlist)
     op = operating_point(deck, vref)
-    parameters = stages(deck, amplifier, op, vref)
+    parameters = stages(deck, amplifier, op, vref, inside)
+    for name, value in added.items():
+        parameters[name] += value
     parameters.update(trim(deck, vref))
     parameters.update({"VDD": float(environment("SIGNOFF_VDD")), "VREF0": vref, "V1_0": op["op_v1"],
                        "V2_0": op["op_v2"]})
@@ -343,6 +434,7 @@ def main():
 
     for name, (printed, scale) in PRINTED.items():
         print(f"{printed} = {parameters[name] * scale:.6g}")
+    print(f"wiring_ff = {wire * 1e15:.6g}")
     print(f"model_ugb_mhz = {model:.6g}")
     print(f"transistor_ugb_mhz = {transistors:.6g}")
     print(f"ugb_error_pct = {100 * (model - transistors) / transistors:.4g}")

@@ -23,59 +23,62 @@ module model_ugb_tb;
 
     initial vref = model.VREF0;
 
-    // open-loop gain from the follower's response, a = t / (1 - t), by correlation over whole
-    // periods; the window's mean is taken off, since out carries vref and the offset
+    // open-loop gain in the follower as out / (vref - inn). t / (1 - t) would take in the pole
+    // that the feedback switch and C_INN put between out and inn.
+    //
+    // the model holds vref over each of its steps, so vref is set to the sine at the step's
+    // middle and the state is read at the step's end against the phase of that instant
     task automatic loop_gain(input real frequency, output real magnitude);
         real omega;
-        real settle_ns;
-        real measure_ns;
-        real in_re, in_im, out_re, out_im;
-        real out_sum, cos_sum, sin_sum;
+        int settle_steps;
+        int steps;
+        real now_ns;
+        real phase, sine, cosine, input_now;
+        real out_re, out_im, error_re, error_im;
+        real out_sum, error_sum, cos_sum, sin_sum;
         int samples;
-        real t_re, t_im, d_re, d_im, a_re, a_im, denominator;
-        real phase, sine, cosine;
-        int periods;
+        real denominator;
         omega = 2.0 * PI * frequency;
-        periods = 4 + int'(2e-6 * frequency);
-        settle_ns = 3000.0;
-        measure_ns = periods * 1e9 / frequency;
-        in_re = 0.0;
-        in_im = 0.0;
+        settle_steps = int'(3000.0 / STEP_NS);
+        steps = settle_steps + int'((4 + int'(2e-6 * frequency)) * 1e9 / frequency / STEP_NS);
         out_re = 0.0;
         out_im = 0.0;
+        error_re = 0.0;
+        error_im = 0.0;
         out_sum = 0.0;
+        error_sum = 0.0;
         cos_sum = 0.0;
         sin_sum = 0.0;
         samples = 0;
-        for (real t = 0.0; t < settle_ns + measure_ns; t += STEP_NS) begin
-            phase = omega * t * 1e-9;
-            sine = $sin(phase);
-            cosine = $cos(phase);
-            vref = model.VREF0 + AMPLITUDE * sine;
-            #(STEP_NS);
-            if (t >= settle_ns) begin
-                in_re += (vref - model.VREF0) * cosine;
-                in_im -= (vref - model.VREF0) * sine;
+        for (int k = 0; k < steps; k++) begin
+            // the model stepped half a step ago
+            now_ns = k * STEP_NS;
+            if (k >= settle_steps) begin
+                phase = omega * now_ns * 1e-9;
+                sine = $sin(phase);
+                cosine = $cos(phase);
+                input_now = AMPLITUDE * sine - model.x[model.INN];
                 out_re += out * cosine;
                 out_im -= out * sine;
+                error_re += input_now * cosine;
+                error_im -= input_now * sine;
                 out_sum += out;
+                error_sum += input_now;
                 cos_sum += cosine;
                 sin_sum += sine;
                 samples++;
             end
+            vref = model.VREF0 + AMPLITUDE * $sin(omega * (now_ns + STEP_NS / 2.0) * 1e-9);
+            #(STEP_NS);
         end
+
+        // the window's mean is taken off, since out and inn carry vref and the offset
         out_re -= out_sum / samples * cos_sum;
         out_im += out_sum / samples * sin_sum;
-        // t = out / in
-        denominator = in_re * in_re + in_im * in_im;
-        t_re = (out_re * in_re + out_im * in_im) / denominator;
-        t_im = (out_im * in_re - out_re * in_im) / denominator;
-        d_re = 1.0 - t_re;
-        d_im = -t_im;
-        denominator = d_re * d_re + d_im * d_im;
-        a_re = (t_re * d_re + t_im * d_im) / denominator;
-        a_im = (t_im * d_re - t_re * d_im) / denominator;
-        magnitude = $sqrt(a_re * a_re + a_im * a_im);
+        error_re -= error_sum / samples * cos_sum;
+        error_im += error_sum / samples * sin_sum;
+        denominator = error_re * error_re + error_im * error_im;
+        magnitude = $sqrt((out_re * out_re + out_im * out_im) / denominator);
     endtask
 
     real low = 0.3e6;

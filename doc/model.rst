@@ -54,8 +54,9 @@ obeys Kirchhoff's current law,
 
    C \frac{dx}{dt} + G x = b(t)
 
-where C holds every capacitor (the stages' own node capacitances, cc1, cc2, ccb, the load and
-the input capacitance on inn) and G the conductances and transconductances:
+where C holds every capacitor (the stages' own node capacitances, cc1, cc2, ccb, the gate-drain
+capacitance of mnf, mn2 and mp2 across their nodes, the load and the input capacitance on inn)
+and G the conductances and transconductances:
 
 - stage 1 drives v1 with -gm1 (vref - inn + vos) against its output conductance g1;
 - stage 2 drives v2 with -gm2 v1 from mn2 and -gm_bias v_bias from mp2 on the bias line,
@@ -97,6 +98,9 @@ given. No parameter is typed in.
      - AC run of mn2 and mp2 alone, v2 held; C2 adds the gate capacitance of mn3
    * - GM3, TAU3, GMF, G3, C3
      - AC run of mn3, mp3d, mp3 and mnf alone, out held; TAU3 from the phase of gm3 at 10 MHz
+   * - C_V1_OUT, C_V1_V2, C_BIAS_V2
+     - the same runs with the drain driven (out or v2) and the current into the held gate (v1 or
+       the bias line); each is taken off the ground capacitance of both its nodes
    * - G_BIAS, C_BIAS
      - AC run of mbias with the bias generator's output on the line, plus the gates of mtail
        and mp2
@@ -114,17 +118,96 @@ given. No parameter is typed in.
 
 The stages are copied from the amplifier's schematic at the operating point that the whole
 buffer sets, so a change in any of the core's devices or in the bias generator moves the
-parameters. The stage runs do not include the wiring of the drawn core (789 fF in all), which
-costs the transistors about 1.8% of UGB. The comparator's own offset is left out, since the
-amplifier's gain divides it by about ten thousand.
+parameters. Each run holds the stage's output, so a gate-drain capacitance shows up as
+capacitance to ground on both of its nodes. Between v1 and out (mnf), v1 and v2 (mn2) and the
+bias line and v2 (mp2) it is a Miller capacitance in parallel with cc1, cc2 and ccb, and the
+model keeps it across the two nodes. It is measured from the drain side, because the current
+that the gate side drives into the held drain also carries the channel's transcapacitance. That
+part delays gm by less than 0.6 ns (stages.log of the model bench at tt_1p20V_27C) and is left
+out.
+
+The wiring of the drawn core is added node by node from the netlist that signoff extracts from
+the core's layout ($SIGNOFF_NETLIST). The amplifier's nets are found there under the core's
+names for its ports (v1 is trim_b, d1 is trim_a) and under ``xamp_`` followed by the schematic's
+name for the others (xamp_v2, xamp_d3). Every extracted capacitor on one of these nets is placed
+as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Added to
+   * - between v1 and out, v1 and v2, the bias line and v2
+     - C_V1_OUT, C_V1_V2, C_BIAS_V2
+   * - between v1 and c1, v1 and c2, out and the bias line
+     - CC1, CC2, CCB
+   * - from v1, v2, out, the bias line or inn to any other net
+     - C1, C2, C3, C_BIAS, C_INN
+   * - from c1 or c2 to any other net
+     - C3 or C2, since rc and r2 put c1 and c2 within 0.1 ns of out and v2
+   * - from d3, d1 or tail to any other net
+     - a capacitor on that net in the stage's copy, so d3's wiring enters TAU3
+
+When the core has no layout, or the run is made with --schematic, the core in the netlist is
+its schematic and no wiring is added. The bench stops when the extracted core lacks one of these
+nets or a capacitor's value can't be read. Of the drawn core's 788 fF of wiring, 374 fF lands on
+the amplifier's nets (wiring_ff of the model bench), most of it on v1 with 127 fF to ground and
+21 fF to out (c1_pf and c_v1_out_pf at tt_1p20V_27C against the run with --schematic).
+
+The comparator's own offset is left out, since the amplifier's gain divides it by about ten
+thousand.
 
 The bench then measures the model's UGB into 50 pF in Icarus (benches/model_ugb_tb.sv). It drives
-vref with a 0.1 mV sine in the follower, correlates vref and out over whole periods to get the
-closed-loop response t, takes the open-loop gain as t/(1 - t), and bisects for the frequency
-where it is 1. The bench runs the open-loop bench's deck on the same cells and prints the
-difference as ugb_error_pct (row model_ugb). tests/test_model.py checks the measurement
-against the exact response of the same equations within 3%, with the tt parameters and with a
-quarter of gm1.
+vref with a 0.1 mV sine in the follower, correlates out and the differential input (vref - inn)
+over whole periods, takes their ratio as the open-loop gain, and bisects for the frequency where
+it is 1. The ratio t/(1 - t) of the closed-loop response t is the open-loop gain only where inn
+equals out, and the feedback switch with C_INN puts a pole between them. The model holds vref
+over each time step, so the testbench sets vref to the sine's value at the middle of the step
+and takes out and inn at the step's end against the phase of that instant. With t/(1 - t) and
+half a step of skew the model's UGB read 2.5% high at tt_1p20V_27C (8.007 against 7.807 MHz,
+doc/runs/model_corners.txt). The bench runs the open-loop bench's deck on the same cells and
+prints the difference as ugb_error_pct (row model_ugb). tests/test_model.py checks the
+measurement against the exact response of the same equations within 0.5%, with the tt
+parameters, with a quarter of gm1 and with capacitance across the stages, and checks the wiring
+taken from a small extracted core.
+
+Accuracy
+--------
+
+The model's UGB against the extracted core, both into 50 pF, from the model bench at each corner
+(``signoff sim signoff/buffer.toml model --corner CORNER --samples 0 -j 1``, one corner at a
+time). The model's figure comes from the model in Icarus, the other from the open-loop deck on
+the extracted core with the bias generator and switches as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model UGB
+     - Extracted core UGB
+     - Error
+   * - tt_1p20V_27C
+     - 7.403 MHz
+     - 7.374 MHz
+     - +0.39%
+   * - ss_1p08V_m40C
+     - 6.151 MHz
+     - 6.127 MHz
+     - +0.39%
+   * - ff_1p32V_85C
+     - 8.903 MHz
+     - 8.858 MHz
+     - +0.51%
+
+Each of the three measures above matters. With the Miller capacitance of mnf, mn2 and mp2
+counted to ground, the UGB read from t/(1 - t) and no wiring, the model reads 8.6%, 8.7% and 9.6%
+above the extracted core at the same corners. At tt_1p20V_27C, putting them in one at a time,
+the UGB measurement took 2.7 points off, the Miller capacitance 4.7 points and the wiring 0.8
+points. What is left has two parts of opposite sign. The bench run with --schematic reads the
+model 0.67% below the core's schematic, which is what the model's eight nodes leave out. The
+extracted devices themselves, one per finger with their drawn junctions, cost the transistors
+1.1% of UGB beyond their wiring, which no node-by-node wiring can carry. These runs are in
+doc/runs/model_corners.txt.
 
 ``make model_parameters`` writes the typical set to rtl/buffer_model_tt_1p20V_27C.svh as the
 macro BUFFER_MODEL_TT_1P20V_27C, for the logic benches and the chip's simulations:

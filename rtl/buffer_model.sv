@@ -30,6 +30,11 @@ module buffer_model #(
     parameter real R2 = 0.0,
     parameter real CCB = 0.0,
 
+    // gate-drain capacitance of mnf, mn2 and mp2, with the wiring between the same nodes
+    parameter real C_V1_OUT = 0.0,
+    parameter real C_V1_V2 = 0.0,
+    parameter real C_BIAS_V2 = 0.0,
+
     // switches and the inverting input
     parameter real R_SWITCH = 0.0,
     parameter real C_INN = 0.0,
@@ -179,6 +184,11 @@ module buffer_model #(
         stamp_cap(V1, C2_NODE, CC2);
         stamp_conductance(C2_NODE, V2, 1.0 / R2);
         stamp_cap(OUT, BIAS, CCB);
+
+        // gate-drain capacitance across the stages
+        stamp_cap(V1, OUT, C_V1_OUT);
+        stamp_cap(V1, V2, C_V1_V2);
+        stamp_cap(BIAS, V2, C_BIAS_V2);
 
         // switches onto the inverting input
         stamp_cap(INN, -1, C_INN);

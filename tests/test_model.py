@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench's UGB measurement against the model's exact response, and its refusals."""
+"""The model bench's UGB measurement against the model's exact response, its wiring from an extracted core, and its
+refusals."""
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -65,6 +67,9 @@ def open_loop(p, frequency, load=50e-12):
     branch(V1, C2_NODE, s * p["CC2"])
     branch(C2_NODE, V2, 1 / p["R2"])
     branch(OUT, BIAS, s * p["CCB"])
+    branch(V1, OUT, s * p.get("C_V1_OUT", 0.0))
+    branch(V1, V2, s * p.get("C_V1_V2", 0.0))
+    branch(BIAS, V2, s * p.get("C_BIAS_V2", 0.0))
     branch(INN, None, s * p["C_INN"] + 1 / p["R_SWITCH"])
     drive = [0j] * 8
     drive[V1] = -p["GM1"]
@@ -92,22 +97,65 @@ def measure(values, folder, define=True):
     return float(found[1]) * 1e6 if run.returncode == 0 and found else None
 
 
+def wiring_cases(tally, folder):
+    """The wiring that the bench takes from a small extracted core, and its refusals."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    bench.AMPLIFIER = ROOT / "circuits/amplifier.spice"
+    bench.CORE = ROOT / "circuits/core.spice"
+
+    ports = ".subckt core vdd vss inp inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half"
+    parts = ["cw0 trim_b out 10f", "cw1 trim_b vss 5f", "cw2 xamp_c2 vss 2f", "cw3 xamp_d3 vdd 3f",
+             "cw4 xamp_c1 out 1f", "cw5 xamp_v2 xamp_d3 0.5f", "cw6 trim_a xamp_tail 4e-15", "cw7 inn vss 1f",
+             "cw8 ibias vdd 1f", "cw9 code0 vss 7f"]
+
+    def run(lines):
+        netlist = pathlib.Path(folder) / "core.spice"
+        netlist.write_text("\n".join([ports, *lines, ".ends core"]) + "\n")
+        try:
+            return bench.wiring(netlist)
+        except bench.Failed:
+            return None
+
+    found = run(parts)
+    expected = ({"C_V1_OUT": 10e-15, "C1": 5e-15, "C2": 2.5e-15, "C_INN": 1e-15, "C_BIAS": 1e-15},
+                {"s3_d3": 3.5e-15, "s1_d1": 4e-15, "s1_tail": 4e-15}, 26.5e-15)
+    good = found is not None and close(found[2], expected[2]) and all(
+        set(got) == set(want) and all(close(got[name], want[name]) for name in want)
+        for got, want in zip(found[:2], expected[:2]))
+    tally.check("wiring of a small extracted core, node by node", good)
+    without = [part for part in parts if "xamp_v2" not in part]
+    tally.check("an extracted core without v2 stops the bench", run(without) is None)
+    tally.check("a capacitor without a value stops the bench", run(parts + ["cw10 trim_b vss"]) is None)
+    schematic = run(["xamp vdd vss inp inn out ibias trim_a trim_b amplifier"])
+    tally.check("the core's schematic has no wiring", schematic == ({}, {}, 0.0))
+
+
+def close(value, expected):
+    return abs(value - expected) <= 1e-9 * abs(expected)
+
+
 def main():
     tally = Tally()
     base = parameters(CASE.read_text())
     with tempfile.TemporaryDirectory() as folder:
-        # known answers, the second with a quarter of the input stage's gm
-        for label, change in (("tt parameters", {}), ("gm1 quartered", {"GM1": base["GM1"] / 4})):
+        # known answers: with a quarter of the input stage's gm, and with gate-drain capacitance across the stages
+        miller = {"C_V1_OUT": 0.2e-12, "C_V1_V2": 0.05e-12, "C_BIAS_V2": 0.02e-12}
+        for label, change in (("tt parameters", {}), ("gm1 quartered", {"GM1": base["GM1"] / 4}),
+                              ("capacitance across the stages", miller)):
             values = dict(base, **change)
             exact = exact_ugb(values)
             measured = measure(values, folder)
-            good = measured is not None and abs(measured / exact - 1) < 0.03
+            good = measured is not None and abs(measured / exact - 1) < 0.005
             tally.check(f"{label}: measured {measured and measured / 1e6:.4g} MHz, exact {exact / 1e6:.4g} MHz", good)
 
         # refusals
         tally.check("no parameters, no build", measure(base, folder, define=False) is None)
         tally.check("a node without capacitance stops the model", measure(dict(base, C_INN=0.0), folder) is None)
         tally.check("no input stage, no unity crossing", measure(dict(base, GM1=0.0), folder) is None)
+
+        wiring_cases(tally, folder)
 
     # the bench itself refuses to run outside signoff
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
