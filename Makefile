@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/buffer.toml
 CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
+JOBS ?= 4
 
-.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime model_parameters model_fault ccb_worth plots datasheet clean
+.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth plots datasheet clean
 
 all: build
 
@@ -53,6 +54,32 @@ cputime: build
 	{ /usr/bin/time -f 'cpu_s_three_runs = %U' $(SIGNOFF) sim $(CONFIG) top --corner ss_1p08V_m40C --at vref=0.35 --samples 2 -j 1 --out build/cputime; } 2>&1 \
 	    | grep -v '^Not a sign-off' | tee doc/runs/cputime.txt
 
+# the top bench on 30 mismatch samples at each corner and level, every sample's figures with
+# their spread, recorded in doc/runs
+TOP_FIGURES := offset_untrimmed_mv,cal_cycles,offset_mv,error_mv,idle_ua,switch_step_mv,code_final
+top_spread: build
+	rm -rf build/top_spread
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 30 -j $(JOBS) --out build/top_spread/$$corner > /dev/null || exit 1; \
+	done
+	{ echo 'top bench, 30 mismatch samples at each corner and level, extracted core (make top_spread)'; \
+	  $(PYTHON) scripts/run_table.py spread --bench top --figures $(TOP_FIGURES) \
+	    --runs $(addprefix build/top_spread/,$(CORNERS)); } > doc/runs/top_spread.txt; \
+	status=$$?; tail -n 1 doc/runs/top_spread.txt; exit $$status
+
+# a code searched at one end of the temperature range and read at the other, 40 mismatch samples
+# at each corner and level, recorded in doc/runs
+held_spread: build
+	rm -rf build/held_spread
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) held_mismatch --corner $$corner --samples 40 -j $(JOBS) --out build/held_spread/$$corner > /dev/null || exit 1; \
+	done
+	{ echo 'held_mismatch, 40 mismatch samples at each corner and level, extracted core (make held_spread)'; \
+	  $(PYTHON) scripts/run_table.py spread --bench held_mismatch \
+	    --figures held_cold_to_hot_mv,held_hot_to_cold_mv,code_cold,code_hot \
+	    --runs $(addprefix build/held_spread/,$(CORNERS)); } > doc/runs/held_spread.txt; \
+	status=$$?; tail -n 1 doc/runs/held_spread.txt; exit $$status
+
 # the model's parameters at typical, which the logic benches read
 MODEL_RUN := spec/model/tt_1p20V_27C
 model_parameters: build
@@ -86,7 +113,7 @@ ccb_worth: netlists
 # datasheet plots from fresh runs, and the offsets of the last sign-off run of the buffer
 SIGNOFF_RUNS ?= build/signoff
 plots: build
-	$(PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration
+	$(PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration noise
 	$(PYTHON) scripts/plot_datasheet.py offset_trim --run $(SIGNOFF_RUNS)/buffer
 
 # results table of the last sign-off runs

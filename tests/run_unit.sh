@@ -9,6 +9,7 @@ python3 tests/test_trim_dac.py || status=1
 python3 tests/test_check_rules.py || status=1
 python3 tests/test_model.py || status=1
 python3 tests/test_datasheet_table.py || status=1
+python3 tests/test_run_table.py || status=1
 tests/test_logic_runner.sh || status=1
 
 if [ "$status" -eq 0 ]; then
