@@ -10,6 +10,10 @@ cl out vss 50p
 xbuffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision buffer
 
 * logic in icarus
+* the bridges load clk and rst_n with nothing, so the wire to the logic is drawn in; a node
+* that only a kit cell's output touches stopped some runs at their first timepoints
+xcw_clk clk vss cparasitic c=5f
+xcw_rst rst_n vss cparasitic c=5f
 ain [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 

@@ -1,29 +1,38 @@
 calibration and hold of the whole buffer with its logic
 .param vref=0.3
 
-* supplies
-vsup vdd 0 {vdd}
+* supply ramped from zero with reset held
+* every node starts at zero (uic), which is a consistent state only while vdd is zero too;
+* with vdd at full voltage at the first timepoint some mismatch draws stopped there
+vsup vdd 0 pwl(0 0 0.1u {vdd})
 vgnd vss 0 0
 
-* clock and reset through kit buffers, reset released 0.2 us before edge 1 at 10.5 us
-* the run starts from zero (uic) with reset held; an operating point found before the
-* logic has run has both switches open and did not converge on some mismatch samples
+* clock and reset through kit buffers, reset released 0.2 us before edge 1 at 5.5 us
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk clk clk_source vdd vss sg13g2_buf_1
-vrst rst_source 0 pwl(0 0 10.3u 0 10.302u {vdd})
+vrst rst_source 0 pwl(0 0 5.3u 0 5.302u {vdd})
 xrst rst_n rst_source vdd vss sg13g2_buf_1
 
 .include harness.spice
 
 .control
-save vdd out vref done rst_n code5 code4 code3 code2 code1 code0 vsup#branch
-tran 10n 76u 0 100n uic
+set num_threads=1
 
-let threshold = v(vdd)[0] / 2
+* the bridges and d_cosim would cut trtol to 1 for the whole circuit
+set xtrtol=7
+
+* offsets, codes and the supply current read the same to five digits at reltol 1e-3 as at 1e-4
+option reltol=1e-3
+
+save vdd out vref done rst_n code5 code4 code3 code2 code1 code0 vsup#branch
+tran 10n 71u 0 100n uic
+
+let last = length(time) - 1
+let threshold = v(vdd)[last] / 2
 let error = v(out) - v(vref)
 
-* offset at the middle code before reset is released
-meas tran untrimmed avg error from=8u to=10u
+* offset at the middle code before reset is released; the follower settles within 3 us of the ramp
+meas tran untrimmed avg error from=4u to=5u
 let offset_untrimmed_mv = untrimmed * 1e3
 
 * whole clock cycles from reset release to done; release falls less than a cycle before edge 1
@@ -40,27 +49,20 @@ let offset_mv = held * 1e3
 let error_mv = abs(held) * 1e3
 let idle_ua = -supply * 1e6
 
-* step on out 30 ns after s_ref closes in each trial, against the end of its preset;
-* the first trials also integrate a residual of several mV in that time, so only the last three are kept
-meas tran before0 find error at=21.49u
-meas tran after0 find error at=21.53u
-meas tran before1 find error at=29.49u
-meas tran after1 find error at=29.53u
-meas tran before2 find error at=37.49u
-meas tran after2 find error at=37.53u
-meas tran before3 find error at=45.49u
-meas tran after3 find error at=45.53u
-meas tran before4 find error at=53.49u
-meas tran after4 find error at=53.53u
-meas tran before5 find error at=61.49u
-meas tran after5 find error at=61.53u
+* step on out 30 ns after s_ref closes in the last three trials, against the end of their presets;
+* the first trials also integrate a residual of several mV in that time
+meas tran before3 find error at=40.49u
+meas tran after3 find error at=40.53u
+meas tran before4 find error at=48.49u
+meas tran after4 find error at=48.53u
+meas tran before5 find error at=56.49u
+meas tran after5 find error at=56.53u
 let steps = vector(3)
 let steps[0] = abs(after3 - before3)
 let steps[1] = abs(after4 - before4)
 let steps[2] = abs(after5 - before5)
 let switch_step_mv = 1e3 * vecmax(steps)
 
-let last = length(time) - 1
 let code_final = 32 * (v(code5)[last] gt threshold) + 16 * (v(code4)[last] gt threshold)
 + + 8 * (v(code3)[last] gt threshold) + 4 * (v(code2)[last] gt threshold)
 + + 2 * (v(code1)[last] gt threshold) + (v(code0)[last] gt threshold)
