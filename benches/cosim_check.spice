@@ -52,6 +52,8 @@ xcw_strobe strobe vss cparasitic c=5f
 xcw_done done vss cparasitic c=5f
 
 .control
+set num_threads=1
+
 save vdd rst_n done strobe code5 code4 code3 code2 code1 code0
 tran 10n 70u 0 10n
 

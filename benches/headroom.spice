@@ -26,6 +26,8 @@ xsref vss lo vref inn cal_switch
 cl out vss {cload}
 
 .control
+set num_threads=1
+
 op
 let mnf_margin_mv = 1e3 * (@n.xamp.xmnf.nsg13_lv_nmos[vds] - @n.xamp.xmnf.nsg13_lv_nmos[vdss])
 print mnf_margin_mv

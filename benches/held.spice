@@ -24,6 +24,8 @@ xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
 
 .control
+set num_threads=1
+
 set corner_temp = $temp
 set steps = ( )
 foreach celsius $corner_temp -40 85

@@ -27,6 +27,8 @@ vprobe out load dc 0 ac 0
 iprobe vss out dc 0 ac 0
 
 .control
+set num_threads=1
+
 op
 alter vprobe ac = 1
 ac dec 200 10 1g

@@ -182,6 +182,7 @@ def operating_point(deck, vref):
 {bench_body("headroom", control=False)}
 .param vref={vref}
 .control
+set num_threads=1
 op
 let op_ibias = v(ibias)
 let op_ibias_dac = v(ibias_dac)
@@ -237,6 +238,7 @@ xpart_switch vss hi switch switch_b cal_switch
 {wires}
 
 .control
+set num_threads=1
 op
 """
     runs = {
@@ -332,6 +334,7 @@ xsfb vss fb out inn cal_switch
 xsref vss ref vref inn cal_switch
 cl out vss 50p
 .control
+set num_threads=1
 """
     control = []
 

@@ -33,6 +33,8 @@ vprobe_b probe_b 0 {level+1m}
 xs_probe 0 vdd probe_a probe_b cal_switch
 
 .control
+set num_threads=1
+
 tran 10p 160n
 meas tran supply find v(vdd) at=10n
 let half = supply/2

@@ -27,6 +27,8 @@ cdc inn vss 1
 cl out vss {cload}
 
 .control
+set num_threads=1
+
 op
 ac dec 40 0.1 1g
 let ol = v(out) / v(vref)

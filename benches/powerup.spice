@@ -21,6 +21,8 @@ xrst rst_n rst_source vdd vss sg13g2_buf_1
 .tran 10n {run_end} 0 100n uic
 
 .control
+set num_threads=1
+
 save vdd out vref done rst_n vramp#branch
 run
 

@@ -19,6 +19,8 @@ cl out vss {cload}
 xlogic_in decision_seen decision vdd vss sg13g2_inv_1
 
 .control
+set num_threads=1
+
 op
 ac dec 20 10 10meg
 let rejection = -db(v(out))

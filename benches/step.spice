@@ -37,6 +37,8 @@ xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
 
 .control
+set num_threads=1
+
 save out out_open
 tran 1n 4u 0 1n
 
