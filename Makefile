@@ -4,11 +4,11 @@ CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all build cosim netlists layout rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth plots datasheet clean
+.PHONY: all build cosim netlists layout extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth plots datasheet clean
 
 all: build
 
-build: cosim netlists layout
+build: cosim netlists layout extracted
 
 cosim:
 	scripts/build_cosim.sh
@@ -19,6 +19,12 @@ netlists:
 # the drawn core, from the kit's PCells and standard cells
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_core.py
+
+# magic's extraction of the drawn core, through a configuration that lists the core alone, with
+# the fingers of each device joined into one; the configurations in signoff/ simulate this netlist
+extracted: layout
+	$(SIGNOFF) extract scripts/extract_core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # the project's own measure of LU.b and the wide-metal spacing on the drawn core
 rules: layout

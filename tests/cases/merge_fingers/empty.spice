@@ -1,0 +1,3 @@
+.subckt none a b
+C0 a b 1f
+.ends none
