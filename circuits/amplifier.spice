@@ -10,28 +10,29 @@ xmtail tail ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=3
 xminn d1 inn tail tail sg13_lv_pmos w=80u l=1u ng=8
 xminp v1 inp tail tail sg13_lv_pmos w=80u l=1u ng=8
 * wide pair keeps |vgs| near 0.45 V at ss, cold, for tail headroom at vref 0.35 V
-xmd1 d1 d1 vss vss sg13_lv_nmos w=12u l=2u ng=2
-xmv1 v1 d1 vss vss sg13_lv_nmos w=12u l=2u ng=2
-* gm/id above 15 sets the density that mn2 copies; l=2u because the nmos output
-* resistance barely grows with length at vds near 0.3 V and sets the stage-1 gain
+xmd1 d1 d1 vss vss sg13_lv_nmos w=12u l=1.5u ng=2
+xmv1 v1 d1 vss vss sg13_lv_nmos w=12u l=1.5u ng=2
+* gm/id above 15 sets the density that mn2 and mnf copy. The mirror, mn2 and mnf share
+* one length, so the output current follows the bias current alone; 1.5u keeps the dc
+* gain above 80 dB at ff, 85 C, where 1u cost 4 dB
 
 * second stage
-xmn2 v2 v1 vss vss sg13_lv_nmos w=96u l=2u ng=8
-* 8 x mirror, about 60 uA for gm2 near 4 gm1
+xmn2 v2 v1 vss vss sg13_lv_nmos w=79.6u l=1.5u ng=8
+* 6.63 x mirror, not 8: the mirror also carries half the dac current, so at 8 x mn2 asked
+* 12 uA more than mp2 gives, and that imbalance drifted the offset by 0.24 mV over temperature
 xmp2 v2 ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * 6 x mbias
 
 * output stage
 xmn3 d3 v2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xmp3d d3 d3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmp3d d3 d3 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
 * about 30 uA at typical keeps the d3 pole far above the bias-line loop; at 20 uA that loop
 * peaked above 0 dB near 70 MHz at ff_1p32V_85C with 1 to 5 pF
 xmp3 out d3 vdd vdd sg13_lv_pmos w=170u l=0.5u ng=34
-* 10.6 x driver diode
-xmnf out v1 vss vss sg13_lv_nmos w=476u l=1u ng=68
-* about 33 x the mirror current at typical, sets the quiescent output current;
-* l=1u keeps its gate charge off v1. The ratio to the l=2u mirror falls to half
-* at -40 C, so the width is set for about 6.5 mS of output gm at ss, -40 C, bcs
+* 7.1 x driver diode
+xmnf out v1 vss vss sg13_lv_nmos w=320u l=1.5u ng=40
+* 4 x mn2, about 210 uA at typical; sets the quiescent output current. Sized for 55 deg
+* of phase margin at 50 pF with ss devices and bcs passives, cold
 
 * compensation
 * top plates on v1 and the bias line, bottom plates on the low-impedance side

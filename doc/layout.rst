@@ -14,12 +14,31 @@ Floor plan
 ----------
 
 The trim DAC's unit array sits at the bottom, with the steering switches and their inverters
-above it. The NMOS row of the amplifier (mirror, mn2, mn3, mnf) follows, then the PMOS row (input
-pair, mtail, mbias, mp2, mp3d, mp3, and rc and r2 beside mp3). The three MIMs sit in one row
-above the amplifier. Their top plates (TopMetal1) go to v1 and to the bias line, and their
-bottom plates (Metal5) to c1, c2 and out, so the amplifier's wiring stays on Metal1 to Metal4
-under and beside them. Metal4 trunks between the rows carry v1, v2, d3 and out, and Metal4
-tracks above the PMOS row take out, ibias, v1, c2 and c1 to the capacitors.
+above it. The NMOS row of the amplifier follows, then the PMOS row, whose height above the NMOS
+row is set by the two rows of mnf. The three MIMs sit in one row above the amplifier. Their top
+plates (TopMetal1) go to v1 and to the bias line, and their bottom plates (Metal5) to c1, c2 and
+out, so the amplifier's wiring stays on Metal1 to Metal4 under and beside them. Metal4 trunks
+over the NMOS row carry v1, v2, d3 and out, and Metal4 tracks above the PMOS row take out, ibias,
+v1, c2 and c1 to the capacitors. rc and r2 stand beside mnf, under mp3, and their upper ends
+rise in Metal3 over mp3 to the c1 and c2 tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices, left to right
+   * - NMOS
+     - mirror (6 fingers of 6 um by 1.5 um, end dummies included, in its ptap ring), mn2 (8 fingers of 9.95 um by
+       1.5 um), mn3 (2 fingers), mnf (two rows of 20 fingers of 8 um by 1.5 um, gates joined
+       between the rows, sources on the outer ptap bars), rc, r2
+   * - PMOS
+     - input pair in its own NWell and ntap ring, mtail, mbias, mp2 (8 fingers), mp3d (6 fingers
+       of 4 um by 0.5 um), mp3 (34 fingers)
+
+The core measures 119.6 um by 129.1 um (15,440 um²). These are the bounding box of
+build/gds/core.gds as scripts/plot_layout.py prints it, and the same area is the figure
+core.area_um2 of ``signoff run signoff/core.toml``. The DAC array, with the input pins at the
+left edge, sets the width.
 
 Matching
 --------
@@ -74,3 +93,29 @@ of the kit's deck: every part of an N+ area outside an NWell within 20 um of a s
 (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its test,
 tests/test_check_rules.py, draws small layouts just inside and just outside each distance.
 Antennas and metal density are not checked.
+
+For the layout drawn with the sizes now in circuits/amplifier.spice, ``signoff run
+signoff/core.toml`` and ``python3 scripts/check_rules.py build/gds/core.gds`` gave the
+following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (kit deck)
+     - no violation
+   * - LVS
+     - 111 devices and 14 ports match
+   * - extracted wiring capacitance
+     - 759.3 fF (extracted layout, capacitance only)
+   * - core_phase_margin
+     - 57.5 deg at ff_1p32V_85C, 50 pF, vref 0.25 V, the lowest of 12 cases over the three
+       corners (extracted layout). ``signoff sim signoff/core.toml loop_gain --schematic``
+       gives 57.9 deg there on the schematic.
+   * - planted faults
+     - ccb_plates_swapped and ccb_on_vdd both caught by LVS
+   * - LU.b (check_rules.py)
+     - worst N+ to substrate tie 10.95 um, limit 20 um
+   * - wide-metal spacing (check_rules.py)
+     - no violation on Metal1 to Metal5 and TopMetal2

@@ -8,13 +8,13 @@ SIZES = {
     "mbias": (8, 2, 2),
     "mtail": (12, 2, 3),
     "min": (80, 1, 8),
-    "md1": (12, 2, 2),
-    "mn2": (96, 2, 8),
+    "md1": (12, 1.5, 2),
+    "mn2": (79.6, 1.5, 8),
     "mp2": (48, 2, 8),
     "mn3": (8, 0.5, 2),
-    "mp3d": (16, 0.5, 4),
+    "mp3d": (24, 0.5, 6),
     "mp3": (170, 0.5, 34),
-    "mnf": (476, 1, 68),
+    "mnf": (320, 1.5, 40),
     "switch": (0.5, 0.13, 1),
     "mdump": (0.5, 1, 1),
     "unit": (0.5, 10, 1),
@@ -404,10 +404,11 @@ def tie_diode(device):
 
 
 class Trunks:
-    """Metal4 tracks between the rows, one a net, each drawn across every x that joins it."""
+    """Metal4 tracks over the NMOS row, one a net, each drawn across every x that joins it."""
 
     def __init__(self, y_nmos):
-        self.y = {"v1": y_nmos + 10, "v2": y_nmos + 14.5, "d3": y_nmos + 16, "out": y_nmos + 17.3}
+        # v2 runs low so that r2, which stands on it beside mnf, ends below the PMOS row
+        self.y = {"v2": y_nmos + 1, "v1": y_nmos + 10, "d3": y_nmos + 16, "out": y_nmos + 17.3}
         self.ends = {net: [] for net in self.y}
 
     def join(self, net, x):
@@ -517,10 +518,10 @@ def draw_driver(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
 
 
 def draw_output_stage(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
-    """xmp3, its out bus running on to rc, and xmnf in two rows of fingers whose gates meet between them."""
+    """xmp3, and xmnf in two rows of fingers whose gates meet between them, the upper row's out bus running on to
+    rc beyond the ptap bar."""
     mp3 = pmos_device("mp3", x_pmos, y_pmos)
-    last = mp3.strip(mp3.fingers - 1)
-    out_y = mp3.bus(range(1, mp3.fingers, 2), y_pmos + 2.5, 0.5, extend=(0, mp3.right + RC_GAP + 0.5 - last))
+    out_y = mp3.bus(range(1, mp3.fingers, 2), y_pmos + 2.5, 0.5)
 
     wf, l, ng = fingers_of("mnf")
     half = ng // 2
@@ -531,14 +532,15 @@ def draw_output_stage(x_nmos, y_nmos, x_pmos, y_pmos, trunks):
     mnf.rail(range(0, half + 1, 2), y_nmos - 1.2)
     top_tap = mnf_high.top + 0.8
     mnf_high.rail(range(0, half + 1, 2), top_tap + 0.2)
+    rc_x = mnf.right + 1.5 + RC_GAP
     out_low = mnf.bus(range(1, half, 2), y_nmos + wf / 2)
-    out_high = mnf_high.bus(range(1, half, 2), mnf_high.y + wf / 2)
+    out_high = mnf_high.bus(range(1, half, 2), mnf_high.y + wf / 2, extend=(0, rc_x + 0.5 - mnf.strip(half - 1)))
 
     # out up through both rows of mnf
     x = mnf.strip(half // 2 if (half // 2) % 2 else half // 2 + 1)
     riser(x, out_low, trunks.y["out"], [(out_low, "Metal2"), (out_high, "Metal2"), (trunks.y["out"], "Metal4")])
     trunks.join("out", x)
-    return {"mp3": mp3, "out_y": out_y, "mnf": mnf, "mnf_bar": bar, "top_tap": top_tap}
+    return {"mp3": mp3, "out_y": out_y, "mnf": mnf, "mnf_bar": bar, "top_tap": top_tap, "rc": (rc_x, out_high)}
 
 
 def draw_resistor(size, x, y, bottom):
@@ -565,7 +567,8 @@ def draw_nmos_taps(x, y, mnf, top_tap):
 def draw_amplifier(y_nmos, trim_b_y, pins):
     """Stage devices in an NMOS row above the DAC and a PMOS row above that; returns where each net that goes on
     to the capacitors rises in Metal3, from which layer and through which stops."""
-    y_pmos = y_nmos + 19
+    # the PMOS row clears both rows of mnf and the ptap bar above them
+    y_pmos = y_nmos + 2 * fingers_of("mnf")[0] + 5
     ibias_y = y_pmos - 0.6
     top_bar = y_pmos + NTAP_RISE
     trunks = Trunks(y_nmos)
@@ -597,9 +600,9 @@ def draw_amplifier(y_nmos, trim_b_y, pins):
     tap_bar("ntap1", mtail.x - 0.5, top_bar, mp3.right + 0.5, top_bar + 1)
     rect("NWell", mtail.x - 1.5, y_pmos - 1.2, mp3.right + 1.3, top_bar + 1.24)
 
-    # rc on out, r2 on v2
-    rc_x = mp3.right + RC_GAP
-    c1_x, c1_y = draw_resistor(RC, rc_x, output["out_y"], "Metal2")
+    # rc on out, r2 on v2, both beside mnf
+    rc_x, rc_y = output["rc"]
+    c1_x, c1_y = draw_resistor(RC, rc_x, rc_y, "Metal2")
     c2_x, c2_y = draw_resistor(R2, rc_x + 3, trunks.y["v2"], "Metal4")
     trunks.join("v2", c2_x)
 
@@ -666,7 +669,7 @@ def main():
     # capacitors above, joined to the amplifier by Metal4 tracks
     tracks = {"out": 0, "ibias": 1, "v1": 2, "c2": 3, "c1": 4}
     track_y = {net: amp["ntap_y"] + 1.5 + index for net, index in tracks.items()}
-    mim_y = max(track_y.values()) + 5.5
+    mim_y = max(track_y.values()) + 4.5
     drops = draw_mims(mim_y, amp["up"])
     for net, y in track_y.items():
         x = amp["up"][net]
