@@ -3,14 +3,15 @@ calibration and hold of the whole buffer with its logic
 
 * supply ramped from zero with reset held
 * every node starts at zero (uic), which is a consistent state only while vdd is zero too;
-* with vdd at full voltage at the first timepoint some mismatch draws stopped there
-vsup vdd 0 pwl(0 0 0.1u {vdd})
+* with vdd at full voltage at the first timepoint, or ramped in 0.1 us, some mismatch draws
+* stopped in the clock buffer
+vsup vdd 0 pwl(0 0 1u {vdd})
 vgnd vss 0 0
 
-* clock and reset through kit buffers, reset released 0.2 us before edge 1 at 5.5 us
+* clock and reset through kit buffers, reset released 0.2 us before edge 1 at 6.5 us
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk clk clk_source vdd vss sg13g2_buf_1
-vrst rst_source 0 pwl(0 0 5.3u 0 5.302u {vdd})
+vrst rst_source 0 pwl(0 0 6.3u 0 6.302u {vdd})
 xrst rst_n rst_source vdd vss sg13g2_buf_1
 
 .include harness.spice
@@ -21,18 +22,19 @@ set num_threads=1
 * the bridges and d_cosim would cut trtol to 1 for the whole circuit
 set xtrtol=7
 
-* offsets, codes and the supply current read the same to five digits at reltol 1e-3 as at 1e-4
-option reltol=1e-3
+* offsets, codes and the supply current read the same to five digits at 5e-4 as at 1e-4;
+* at 1e-3 some runs stopped where the strobe kicks vref
+option reltol=5e-4
 
 save vdd out vref done rst_n code5 code4 code3 code2 code1 code0 vsup#branch
-tran 10n 71u 0 100n uic
+tran 10n 72u 0 100n uic
 
 let last = length(time) - 1
 let threshold = v(vdd)[last] / 2
 let error = v(out) - v(vref)
 
 * offset at the middle code before reset is released; the follower settles within 3 us of the ramp
-meas tran untrimmed avg error from=4u to=5u
+meas tran untrimmed avg error from=5u to=6u
 let offset_untrimmed_mv = untrimmed * 1e3
 
 * whole clock cycles from reset release to done; release falls less than a cycle before edge 1
@@ -51,12 +53,12 @@ let idle_ua = -supply * 1e6
 
 * step on out 30 ns after s_ref closes in the last three trials, against the end of their presets;
 * the first trials also integrate a residual of several mV in that time
-meas tran before3 find error at=40.49u
-meas tran after3 find error at=40.53u
-meas tran before4 find error at=48.49u
-meas tran after4 find error at=48.53u
-meas tran before5 find error at=56.49u
-meas tran after5 find error at=56.53u
+meas tran before3 find error at=41.49u
+meas tran after3 find error at=41.53u
+meas tran before4 find error at=49.49u
+meas tran after4 find error at=49.53u
+meas tran before5 find error at=57.49u
+meas tran after5 find error at=57.53u
 let steps = vector(3)
 let steps[0] = abs(after3 - before3)
 let steps[1] = abs(after4 - before4)
