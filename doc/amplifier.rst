@@ -129,8 +129,9 @@ In hold the buffer is a continuous-time follower, and its output noise below the
 is that of the input pair and the stage-1 mirror, referred to the input with a gain of one. The
 shares below come from the schematic of every block (bench noise run with ``--schematic`` at
 tt_1p20V_27C, 50 pF, vref 0.3 V, recorded with ngspice's per-device summary in
-doc/runs/noise_sources.txt). The output density there is 162.8 nV/rtHz at 1 kHz and
-31.2 nV/rtHz at 100 kHz, the same as on the extracted core to four digits.
+doc/runs/noise_sources.txt). The output density there is 181.6 nV/rtHz at 1 kHz and
+32.38 nV/rtHz at 100 kHz, the same to four digits as on the extracted core (the nominal runs
+drawn in the datasheet's noise plot).
 
 .. list-table:: Share of the output noise power, schematic, tt_1p20V_27C, 50 pF, vref 0.3 V
    :header-rows: 1
@@ -139,42 +140,46 @@ doc/runs/noise_sources.txt). The output density there is 162.8 nV/rtHz at 1 kHz 
      - 1 kHz
      - 100 kHz
    * - minn, minp (input pair)
-     - 50.3%
-     - 37.1%
+     - 40.4%
+     - 34.5%
    * - mv1, md1 (stage-1 mirror)
-     - 47.9%
-     - 24.0%
+     - 58.2%
+     - 29.3%
    * - rsrc (20 kohm source of vref, outside the buffer)
-     - 1.25%
-     - 33.5%
+     - 1.0%
+     - 31.2%
    * - trim DAC, every unit and switch
-     - 0.4%
-     - 2.7%
-   * - s_fb switch
-     - 0.1%
+     - 0.3%
      - 2.5%
+   * - s_fb switch
+     - 0.07%
+     - 2.3%
    * - mtail
      - 0.02%
-     - under 0.01%
+     - 0.01%
    * - rc, r2 and the bias generator's resistors (rppd)
      - under 0.001%
      - 0.03%
 
-At 1 kHz 97% of the output noise power is flicker noise of the pair and the mirror, in nearly
-equal parts. The tail hardly counts, because the pair rejects its noise as a common-mode signal.
-At 100 kHz their flicker part has fallen to 26% of the power, and the thermal noise of the
-source resistance is the largest single term.
+At 1 kHz 97.5% of the output noise power is flicker noise of the pair and the mirror, 39.7% from
+the pair and 57.8% from the mirror. The mirror gives the larger part since its length went from
+2 um to 1.5 um. Against the same run at commit c2b6047 (mirror at 2 um), its flicker power at
+1 kHz is 1.52 times higher. That is more than the factor of 1.33 of the smaller gate area (12 um
+by 1.5 um against 12 um by 2 um), because the shorter mirror also has 9% more gm at the same
+current. The tail hardly counts, because the pair rejects its noise as a common-mode signal. At
+100 kHz the flicker part of the pair and the mirror has fallen to 31% of the power, and the
+thermal noise of the source resistance is the largest single term.
 
 The input-referred flicker noise of each of these devices scales as 1/(W L). Halving the flicker
-power therefore takes twice the W L of both the pair and the mirror, since either alone removes
-at most a quarter of it. Scaling W and L each by 1.41 keeps W/L, and with it the inversion level
-and gm at the same current (gm/Id is about 24 /V in the pair and 16 /V in the mirror in the
-operating point of the same run). The gate area rises from 160 to 320 um² for the pair and from
-48 to 96 um² for the mirror. In the drawn core (build/gds/core.gds) the pair with its NWell and
-ntap ring takes 30.6 um by 15.5 um (474 um²) and the mirror with its ptap ring about 19.6 um by
-10.5 um (205 um²), so doubling both costs at most about 680 um², 4% of the core. The 1 kHz
-density would fall from 163 to about 117 nV/rtHz and the 100 kHz density from 31 to about
-29 nV/rtHz. The pair's gate capacitance on inp and inn doubles, and the calibration switches and
-the charge that they dump on inn are sized against it. The mirror's larger gates lower the pole
-at d1 and load v1. Both effects must be rechecked against the phase margin and the trimmed
-offset before such a change.
+power therefore takes twice the W L of both the pair and the mirror, since the mirror alone
+removes about 30% of it and the pair alone about 20%. Scaling W and L each by 1.41 keeps W/L,
+and with it the inversion level and gm at the same current (gm/Id is about 24 /V in the pair and
+17.6 /V in the mirror in the operating point of the same run). The gate area rises from 160 to
+320 um² for the pair and from 36 to 72 um² for the mirror. In the drawn core (build/gds/core.gds)
+the pair with its NWell and ntap ring takes 30.6 um by 15.5 um (474 um²) and the mirror with its
+ptap ring about 16.6 um by 10.5 um (174 um²), so doubling both costs at most about 650 um², 4% of
+the core. The 1 kHz density would fall from 182 to about 130 nV/rtHz and the 100 kHz density
+from 32.4 to about 29.8 nV/rtHz. The pair's gate capacitance on inp and inn doubles, and the
+calibration switches and the charge that they dump on inn are sized against it. The mirror's
+larger gates lower the pole at d1 and load v1. Both effects must be rechecked against the phase
+margin and the trimmed offset before such a change.

@@ -155,10 +155,11 @@ comparator idle, so its output noise is that of a small-signal noise analysis (b
 The bench holds the middle code with the half-step cell dumped, drives vref through the 20 kohm
 and 10 pF source and takes the noise at out. The figures include the thermal noise of the source
 resistance (18.2 nV/rtHz at 27 C). The table gives the larger of the two values at vref 0.25 and
-0.35 V, which differ by less than 2%. They come from
+0.35 V, which differ by 2.3% at most (1 MHz at ss_1p08V_m40C). They come from three runs of
 ``signoff sim signoff/buffer.toml noise --corner CORNER --at cload=1p,50p --at vref=0.25,0.35
---samples 0 -j 2`` at each corner, on the working tree of commit 7f7163b with the noise bench added,
-with the core extracted from its layout (capacitance only) and the other blocks as schematics.
+--samples 0 -j 2``, one for each corner, at commit 058c38a. The core in these runs is Magic's
+extraction of its layout, capacitance only, with the fingers of each device joined (make
+extracted), and the other blocks are schematics.
 
 .. list-table:: Output noise, follower in hold, extracted core
    :header-rows: 1
@@ -171,52 +172,54 @@ with the core extracted from its layout (capacitance only) and the other blocks 
      - 1 kHz to 10 MHz (uV rms)
    * - tt_1p20V_27C
      - 1 pF
-     - 163.3
-     - 31.3
-     - 26.0
-     - 92.9
+     - 182.1
+     - 32.4
+     - 26.2
+     - 93.1
    * - tt_1p20V_27C
      - 50 pF
-     - 163.3
-     - 31.3
-     - 26.1
-     - 102.3
+     - 182.1
+     - 32.4
+     - 26.4
+     - 106.5
    * - ss_1p08V_m40C
      - 1 pF
-     - 150.3
-     - 29.3
-     - 24.8
-     - 82.6
+     - 167.8
+     - 30.4
+     - 25.1
+     - 83.6
    * - ss_1p08V_m40C
      - 50 pF
-     - 150.3
-     - 29.3
-     - 25.0
-     - 93.7
+     - 167.8
+     - 30.4
+     - 25.3
+     - 95.4
    * - ff_1p32V_85C
      - 1 pF
-     - 169.7
-     - 32.8
+     - 188.9
+     - 34.0
      - 27.1
-     - 102.5
+     - 101.2
    * - ff_1p32V_85C
      - 50 pF
-     - 169.7
-     - 32.8
-     - 27.2
-     - 111.2
+     - 188.9
+     - 34.0
+     - 27.3
+     - 115.7
 
 At 1 kHz the noise is almost wholly the flicker noise of the input pair and the stage-1 mirror.
-At 100 kHz the source resistance and the thermal noise of the same devices make up most of it.
-Up to 1 MHz the load hardly changes the density. It shapes the peak near the loop's unity-gain
-frequency, which makes the integrated figure larger at 50 pF. The contributors and the cost of
-lowering the flicker part are in the amplifier page (doc/amplifier.rst, Noise).
+At 100 kHz (shares at tt_1p20V_27C) the source resistance, the thermal noise of the same devices
+and what is left of their flicker noise give about a third each. Up to 1 MHz the load hardly
+changes the density. It shapes the peak near the loop's unity-gain frequency, which makes the
+integrated figure larger at 50 pF. The contributors and the cost of lowering the flicker part
+are given in Amplifier and trim DAC, section Noise.
 
 .. image:: plots/noise.png
 
 Output noise density at tt_1p20V_27C, vref 0.3 V, 1 and 50 pF, extracted core (bench noise,
-drawn by ``scripts/plot_datasheet.py noise`` on the same working tree). The shaded band is the
-one that the integrated figure covers.
+drawn by ``scripts/plot_datasheet.py noise`` at the same commit from ``signoff sim
+signoff/buffer.toml noise --corner tt_1p20V_27C --at vref=0.3 --at cload=1p,50p --samples 0
+-j 2``). The shaded band is the one that the integrated figure covers.
 
 Bias-line compensation
 ----------------------
