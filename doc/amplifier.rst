@@ -8,7 +8,7 @@ The amplifier has three stages. A PMOS pair (80 um by 1 um a side, eight fingers
 tail drives an NMOS mirror, whose output v1 drives the NMOS common source of stage 2 and the
 feed-forward NMOS mnf at the output. Stage 2 (mn2, about 60 uA) has the PMOS current source mp2
 as its load and drives stage 3, an NMOS (about 30 uA at typical) into a PMOS diode that
-mirrors 10.6 times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
+mirrors 7.1 times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
 mbias, which the bias generator's ibias sink feeds with 10 uA. The node of that line is the
 port ibias.
 
@@ -72,7 +72,8 @@ their top plates on v1 and on the bias line, and their bottom plates, with the l
 capacitance to the substrate, on the lower-impedance side.
 
 ccb and cc1 are sized together at equal phase margin, on the schematic (recorded run
-ccb_worth, doc/runs/ccb_worth.txt). Against ccb at 40 um, which needs cc1 at 40.5 um for the same
+ccb_worth, doc/runs/ccb_worth.txt, made before the output stage and the mirror took their
+present sizes). Against ccb at 40 um, which needs cc1 at 40.5 um for the same
 worst margin, ccb at 20 um with cc1 at 44 um gives 7% more of the least UGB (6.21 against
 5.78 MHz) with 22% less compensation capacitance (4.87 against 6.23 pF at tt). In this
 amplifier ccb does not buy bandwidth or capacitance against cc1 alone: without ccb, cc1 at
@@ -80,13 +81,18 @@ amplifier ccb does not buy bandwidth or capacitance against cc1 alone: without c
 gain margin, since it damps the light-load resonance. The least gain margin over the three
 corners is 14.06 dB with it and 11.70 dB without, and PSRR at 100 kHz stays within 0.3 dB.
 
-The mirror and mn2 are 2 um long because the NMOS output conductance of this kit at a drain
-voltage near 0.3 V hardly falls with length, and the mirror sets the stage-1 gain. mnf is 1 um
-long to keep its gate charge off v1. The ratio of its current to the mirror's is not the ratio
-of their sizes. In the operating points of the loop-gain runs it is 27 at 85 C and 12 at -40 C.
-mnf (476 um) is sized for about 6.5 mS
-of output gm at ss devices, -40 C and bcs passives, where the UGB is highest, and carries about
-310 uA at typical.
+The stage-1 mirror, mn2 and mnf are 1.5 um long, so the ratio of mnf's current to mn2's stays
+between 3.2 and 3.8 over the corners, where it ran from 3.1 to 6.4 with mnf at 1 um and mn2 at
+2 um. The output current is that ratio times mp2's current, which is six times the bias
+line's, so it follows the bias current alone.
+At 2 um the gate of mnf loaded v1 and cost gain margin, and at 1 um the DC gain fell to 75.5 dB
+at ff, 85 C, 1.08 V (doc/runs/output_stage.txt). mnf (320 um) carries about 210 uA at typical,
+and the supply current of the follower is 221 to 495 uA over the corners (operating points on
+the schematic). mn2 is 6.63 times the mirror, not 8 times, because the mirror also carries half
+of the trim DAC's current. At 8 times mn2 asked about 12 uA more than mp2 gives, and that
+imbalance reached the input through gm1, which falls with temperature, so the offset at the
+reset code drifted by 0.24 mV from -40 to 85 C. Balanced, it reads -0.53 mV at typical and
+moves by less than 20 uV over that range at each corner.
 
 Ports
 -----

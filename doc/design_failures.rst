@@ -118,8 +118,68 @@ Gain margin under the light-load resonance
    corners, the three crossings, both levels and 1 to 50 pF is now 12.3 dB on the schematic
    (row gain_margin), against 6.1 dB before.
 
+Offset drift from the stage-2 balance
+   A code searched at -40 C and read at 85 C left a mean of -0.28 mV over 40 mismatch samples,
+   and the reverse +0.26 mV. The follower's own offset at the reset code was -0.84, -0.96 and
+   -1.08 mV at -40, 27 and 85 C with tt devices. The stage-1 mirror carries half the DAC's
+   current as well as half the tail, so mn2, drawn at eight times the mirror, asked about 12 uA
+   more than mp2 gives at every temperature. That imbalance reaches the input through gm1,
+   which falls as the temperature rises, so its offset drifted while the DAC step, which tracks
+   gm1, did not. mn2 is now 6.63 times the mirror (79.6 um), and the offset reads -0.46 mV at
+   each of the three temperatures within 10 uV with the old output stage, and -0.527, -0.530
+   and -0.518 mV with the new one (operating points of the follower on the schematic,
+   doc/runs/output_stage.txt). This was the first attempt at that drift. make held_spread
+   (doc/runs/held_spread.txt, extracted core, 40 samples at each corner and level) then gave
+   means within 0.05 mV in both directions and the mean plus or minus three sigma within
+   0.733 mV, the worst at ss_1p08V_m40C with vref 0.25 V.
+
+Spread of the quiescent current
+   The output current was the ratio of mnf (l = 1 um) to mn2 (l = 2 um), both on v1, times mp2's
+   current. That ratio was 3.1 at ss_1p08V_m40C and 6.4 at ff_1p32V_85C, so the supply current
+   spread from 211 to 722 uA over the corners (operating points of the follower). Three
+   length choices were tried with mn2 balanced as above (doc/runs/output_stage.txt, schematic).
+   With the mirror, mn2 and mnf at 2 um, the gate of mnf loaded v1 and the least gain margin
+   at the crossings fell to 10.2 dB at 397 uA, and to 53.0 degrees of phase margin at 351 uA.
+   At 1 um the DC gain fell to 75.5 dB at ff_1p08V_85C against the specification's 75 dB. At
+   1.5 um the gain stays above 79.8 dB and the margins are close to the old ones. mnf is
+   320 um, which draws 348 uA at tt_1p20V_27C and 221 to 495 uA over the corners, with 55.6
+   degrees and 13.0 dB at the crossings on the schematic. The aim of 300 uA was not reached.
+   At 325 uA (mnf 288 um) the least phase margin at the crossings fell to 54.2 degrees, and
+   lower currents take the output pole below twice the UGB at ff_1p32V_85C, where the output
+   devices run at the lowest gm per current.
+
 Calibration and top level
 -------------------------
+
+Top bench stopped at its first timepoints
+   With every node at zero (``uic``) and the supply already at full voltage, samples 19 and 20
+   at ff_1p32V_85C with vref 0.25 V stopped at the first timepoint with 'trouble with node clk',
+   whatever the tolerances. Ramping the supply from zero in 0.1 us made those two run, but the
+   nominal run at ss_1p08V_m40C with vref 0.25 V then stopped at 67 ns on the same node. clk
+   and rst_n are touched only by a kit buffer's output and by the bridge into the co-simulated
+   logic, which loads them with nothing, so each now carries a 5 fF wire load. With the wire
+   loads but no ramp, samples 19 and 20 still stopped. With the wire loads and the 0.1 us ramp,
+   two of the sixty samples of a CI run and five of the first 127 runs of make top_spread
+   stopped near 43 ns, with vdd near 0.45 V, on the clock buffer's inner node. A ramp of 1 us
+   runs them. At reltol 1e-3 a sample at ff_1p32V_85C also stopped at 60.5 us on vref, where
+   the strobe kicks the line, and it runs at 5e-4. The bench now ramps the supply in 1 us with
+   reset held and runs at reltol 5e-4.
+
+Cost of the top bench
+   One top run took 105 s of CPU at ss_1p08V_m40C (hand run of the deck that signoff wrote):
+   14,905 time points of which 3,832 were rejected, 52,551 iterations, and 1.7 s of it in the
+   matrix solution, so the device evaluations set the cost. The XSPICE bridges and d_cosim made
+   ngspice cut trtol to 1, and ``set xtrtol=7`` took it to 8,338 time points and 69 s. reltol
+   5e-4 in the bench alone then took it to 5,049 time points and 42 s, and 1e-3 to 3,777 and
+   28 s, with offset_mv and idle_ua the same to five digits, but 1e-3 stopped a run (above).
+   The clock edges set the step through the whole run (40 to 50 points
+   a microsecond), so the wait before reset went from 10 to 6 us, of which the follower needs
+   less than 3 us after the supply ramp. Magic extracts each finger as its own transistor (324
+   in the core against 52 devices once fingers on the same nets are joined), and the joined
+   netlist halved the run
+   again: 20.6 s against 49.7 s for the same run, with the same figures to five digits except
+   the printed switch step, which reads a 30 ns transient after a switch edge (0.588 against
+   0.558 mV).
 
 Operating point of the buffer at ss_1p08V_m40C
    With a chain of ten sg13g2_dlygate4sd3_1 cells in the nonoverlap block, the operating point
@@ -218,6 +278,17 @@ Wiring capacitance on v1
 Real-number model
 -----------------
 
+UGB 9% above the transistors
+   The model read 8.58% above the extracted core at tt_1p20V_27C, 8.70% at ss_1p08V_m40C and
+   9.61% at ff_1p32V_85C. Taken one change at a time at tt, 2.7 points came from the UGB run in
+   Icarus, which took the gain as t/(1-t) although the switch and the input capacitance put a
+   pole between inn and out, and compared vref and out half a step apart. 4.7 points came from
+   the gate-drain capacitances of mnf, mn2 and mp2, which the stage runs counted to ground
+   because they held the drain, while in the circuit they act as Miller capacitances beside
+   cc1, cc2 and ccb. The wiring of the drawn core gave 0.8 points. The bench now measures those
+   capacitances apart, adds the extracted wiring node by node and reads the gain across the
+   switch (doc/model.rst, doc/runs/model_corners.txt).
+
 UGB read from the output's mean
    The first cut of the model's UGB run correlated out itself with the drive, and out carries
    vref and the offset. The window held a fraction of a period too many or too few, so the
@@ -266,3 +337,11 @@ Comparator bench stopped under the crossed-gate fault
    largest step of 0.1 ns in place of 0.2 ns. The faulty copy then decides wrongly in all six
    runs, and the clean comparator still resolves 0.2 mV both ways at every corner and level,
    at about twice the CPU time.
+
+Cost of the comparator bench
+   One comparator run took about 155 s of CPU at ss_1p08V_m40C, since both transients (12.5 us,
+   then eleven of 2 us in the offset search) kept a 0.1 ns ceiling on the step, about 125,000
+   points in the first alone. With a ceiling of 0.5 ns the strobe edges still set the step where
+   the latch regenerates. The decisions are the same, the idle current moves by less than 5%
+   and the kickback by less than 0.3%, and a run takes about 28 s. The crossed-gate fault still
+   runs to its end and decides wrongly in all six runs at the three corners.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The table keeps the failing cases found in the plan before design work (R1 to R10), in a
-second reading of the plan (S1 to S3) and in the review of the first cut on the schematic (L1 to
-L6). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+second reading of the plan (S1 to S3), in the review of the first cut on the schematic (L1 to
+L6), in the review of the signed-off drawn core (D1 to D8) and in the reading of the plan for
+the verification budget, the bias line and power-down (N5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
 name refers to signoff/buffer.toml or the locked limits it includes, unless it names
 signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
@@ -187,4 +188,77 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        gain_margin, at least 10 dB, at every corner, level and load, on the extracted core and
        at the crossings). tests/test_loop_gain.py holds the measurement to three-pole loops and a
        resonant loop of known margin, each with a single crossing of the axis.
-
+   * - D1
+     - CI took 51 to 68 minutes on 8 cores, most of it in 66 top runs of 190 to 210 s of CPU, and
+       would take about four hours on 2 cores against the 120-minute stop.
+     - blocks landing
+     - The top bench keeps trtol at 7 (xtrtol) and runs at reltol 5e-4, ramps the supply from
+       zero and waits 6 us before reset instead of 10 us. The core is simulated from Magic's
+       extraction with the fingers of each device joined (324 transistors into 52 devices).
+       The comparator bench takes a 0.5 ns ceiling on its step instead of 0.1 ns. Every deck
+       sets num_threads=1 and its own options where they differ.
+     - make cputime (doc/runs/cputime.txt). doc/runs/top_budget.txt holds every top figure of
+       CI's samples at the three corners with the committed and the new settings on the same
+       netlist. The README records the wall and CPU time of a clean-clone CI run.
+   * - D2
+     - The output noise was neither measured nor stated, and the datasheet blamed the clocked
+       comparator.
+     - costs the receiver's noise budget
+     - The noise bench runs .noise of the follower in hold on the extracted core, 1 and 50 pF,
+       both levels, at every corner, and prints the density at 1 kHz, 100 kHz and 1 MHz and
+       the integral from 1 kHz to 10 MHz. The contributors are in the amplifier's page.
+     - The printed rows noise_1k, noise_100k, noise_1m and noise_integrated in CI;
+       doc/runs/noise_sources.txt.
+   * - D3
+     - A code searched at -40 C and read at 85 C left a mean of -0.28 mV over 40 samples, and
+       the reverse +0.26 mV, with three sigma reaching -1.01 mV.
+     - costs the offset in use
+     - The systematic drift came from stage 2: the mirror also carries half the DAC current,
+       so mn2 at eight times the mirror asked 12 uA more than mp2 gives, and that imbalance
+       reaches the input through gm1, which falls with temperature. mn2 is 6.63 times the
+       mirror.
+     - make held_spread (doc/runs/held_spread.txt): means within 0.05 mV, mean plus or minus
+       three sigma within 0.733 mV, every corner and level. Rows held_cold_to_hot and
+       held_hot_to_cold on ten samples in CI.
+   * - D4
+     - The quiescent current spread from 198 to 781 uA over the corners, because the output
+       current was the ratio of mnf at 1 um to mn2 at 2 um.
+     - costs power
+     - The stage-1 mirror, mn2 and mnf share one length (1.5 um), so the output current follows
+       the bias current alone. mnf is 320 um (about 210 uA at typical). The steps and what each
+       cost are in doc/runs/output_stage.txt. The aim of 300 uA was not reached at the margins
+       kept (see the design failures).
+     - top.idle_ua at every corner and sample in make top_spread (doc/runs/top_spread.txt), the
+       least, typical and greatest in the datasheet; row quiescent_current at typical.
+   * - D5
+     - The model's UGB ran 9% above the transistors at every corner.
+     - costs the model's use
+     - The model bench measures the Miller capacitances of mnf, mn2 and mp2 apart, adds the
+       extracted wiring node by node, and reads the gain across the switch.
+     - The model bench at the three corners (doc/runs/model_corners.txt); row model_ugb at
+       typical.
+   * - D6
+     - The bias-line capacitor works through a slow current buffer, whose pole lies at the UGB.
+     - costs the technique
+     - Open. The bias line is the next piece of work.
+     - make ccb_worth (doc/runs/ccb_worth.txt, before any change here).
+   * - D7
+     - The layout script drew the amplifier in one function of 166 lines.
+     - cosmetic
+     - One short function a stage or row.
+     - The GDS was unchanged shape for shape (XOR of every layer), with 111 devices in LVS.
+   * - D8
+     - The top bench stopped at its first timepoint on samples 19 and 20 at ff_1p32V_85C with
+       vref 0.25 V.
+     - blocks offset_trimmed on fresh seeds
+     - The supply ramps from zero in 1 us with reset held, and clk and rst_n carry a 5 fF wire
+       load, since the bridges load them with nothing.
+     - make top_spread (doc/runs/top_spread.txt): 30 samples at each corner and level, every
+       sample printing its figures.
+   * - N5
+     - A top run of 60 s would leave no CPU for power-down and the drawn bias generator.
+     - blocks landing
+     - Top held to 45 s of CPU at ss_1p08V_m40C and CI to 90 CPU-minutes on 8 cores, with a
+       wake-length transient priced before power-down starts.
+     - make cputime; the README's record of CI's wall and CPU time and of a 15 us transient of
+       the whole buffer.

@@ -1,7 +1,8 @@
 # Recorded runs
 
 The text files here are written by make targets and committed as they came out, failures
-included. In powerup.txt, cputime.txt and model_fault.txt the core is the drawn layout
+included, except output_stage.txt, top_budget.txt, noise_sources.txt and model_corners.txt, which
+record hand runs and say how each was made. In powerup.txt, cputime.txt and model_fault.txt the core is the drawn layout
 extracted by Magic (model_fault.txt takes the stages from the schematic, as the model bench
 does), and the other blocks are schematics. ccb_worth.txt simulates every block as a schematic.
 
@@ -11,3 +12,9 @@ does), and the other blocks are schematics. ccb_worth.txt simulates every block 
 | cputime.txt | make cputime | the top bench at ss_1p08V_m40C, nominal and two mismatch samples on one core, with their CPU time |
 | model_fault.txt | make model_fault | the model bench at tt_1p20V_27C on the clean design and on a copy with tests/faults/bias_mirror_width.patch, every parameter side by side |
 | ccb_worth.txt | make ccb_worth | the amplifier core with and without the bias-line capacitor, and with it co-sized with cc1, at the designed worst phase margin, on the schematics of every block at the three corners |
+| top_spread.txt | make top_spread | the top bench on 30 mismatch samples at each corner and level, every sample's figures with their mean, sigma and extremes |
+| held_spread.txt | make held_spread | held_mismatch on 40 mismatch samples at each corner and level, with the mean, sigma and extremes of both directions |
+| top_budget.txt | scripts/run_table.py compare, by hand | every top figure on CI's samples at the three corners with the bench's earlier and present simulator settings, on the same netlist |
+| output_stage.txt | hand runs of the AC benches | the output stage and stage-2 balance, one change set at a time, on the schematic |
+| noise_sources.txt | hand run of the noise bench | the output noise by device on the schematic |
+| model_corners.txt | hand runs of the model bench | the model's UGB against the extracted core at the three corners |
