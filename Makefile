@@ -61,12 +61,12 @@ cputime: build
 	    | grep -v '^Not a sign-off' | tee doc/runs/cputime.txt
 
 # the top bench on 30 mismatch samples at each corner and level, every sample's figures with
-# their spread, recorded in doc/runs
+# their spread, recorded in doc/runs; a run that prints no figures is listed there and fails the target
 TOP_FIGURES := offset_untrimmed_mv,cal_cycles,offset_mv,error_mv,idle_ua,switch_step_mv,code_final
 top_spread: build
 	rm -rf build/top_spread
 	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 30 -j $(JOBS) --out build/top_spread/$$corner > /dev/null || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 30 -j $(JOBS) --out build/top_spread/$$corner > /dev/null; \
 	done
 	{ echo 'top bench, 30 mismatch samples at each corner and level, extracted core (make top_spread)'; \
 	  $(PYTHON) scripts/run_table.py spread --bench top --figures $(TOP_FIGURES) \
@@ -78,7 +78,7 @@ top_spread: build
 held_spread: build
 	rm -rf build/held_spread
 	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) held_mismatch --corner $$corner --samples 40 -j $(JOBS) --out build/held_spread/$$corner > /dev/null || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) held_mismatch --corner $$corner --samples 40 -j $(JOBS) --out build/held_spread/$$corner > /dev/null; \
 	done
 	{ echo 'held_mismatch, 40 mismatch samples at each corner and level, extracted core (make held_spread)'; \
 	  $(PYTHON) scripts/run_table.py spread --bench held_mismatch \

@@ -1,11 +1,16 @@
 calibration and hold of the whole buffer with its logic
 .param vref=0.3
 
-* supply ramped from zero with reset held
-* every node starts at zero (uic), which is a consistent state only while vdd is zero too;
-* with vdd at full voltage at the first timepoint, or ramped in 0.1 us, some mismatch draws
-* stopped in the clock buffer
-vsup vdd 0 pwl(0 0 1u {vdd})
+* supply ramped from zero in 1 us with reset held
+* every node starts at zero (uic), which is a consistent state only while vdd is zero too. With
+* vdd at full voltage at the first timepoint, or on a plain ramp, some mismatch draws stopped in
+* the clock buffer, so the ramp has a breakpoint every 20 ns to keep the step short
+vsup vdd 0 pwl(0 0
++ 20n {0.02*vdd} 40n {0.04*vdd} 60n {0.06*vdd} 80n {0.08*vdd} 100n {0.10*vdd} 120n {0.12*vdd} 140n {0.14*vdd} 160n {0.16*vdd} 180n {0.18*vdd} 200n {0.20*vdd}
++ 220n {0.22*vdd} 240n {0.24*vdd} 260n {0.26*vdd} 280n {0.28*vdd} 300n {0.30*vdd} 320n {0.32*vdd} 340n {0.34*vdd} 360n {0.36*vdd} 380n {0.38*vdd} 400n {0.40*vdd}
++ 420n {0.42*vdd} 440n {0.44*vdd} 460n {0.46*vdd} 480n {0.48*vdd} 500n {0.50*vdd} 520n {0.52*vdd} 540n {0.54*vdd} 560n {0.56*vdd} 580n {0.58*vdd} 600n {0.60*vdd}
++ 620n {0.62*vdd} 640n {0.64*vdd} 660n {0.66*vdd} 680n {0.68*vdd} 700n {0.70*vdd} 720n {0.72*vdd} 740n {0.74*vdd} 760n {0.76*vdd} 780n {0.78*vdd} 800n {0.80*vdd}
++ 820n {0.82*vdd} 840n {0.84*vdd} 860n {0.86*vdd} 880n {0.88*vdd} 900n {0.90*vdd} 920n {0.92*vdd} 940n {0.94*vdd} 960n {0.96*vdd} 980n {0.98*vdd} 1000n {1.00*vdd})
 vgnd vss 0 0
 
 * clock and reset through kit buffers, reset released 0.2 us before edge 1 at 6.5 us
