@@ -99,7 +99,7 @@ model_fault: build
 	rm -rf build/model_fault
 	mkdir -p build/model_fault/copy/build doc/runs
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/model_fault/copy
-	cp -r build/gds build/cosim build/model_fault/copy/build/
+	cp -r build/gds build/cosim build/extracted build/model_fault/copy/build/
 	cd build/model_fault/copy && patch -s -p1 < tests/faults/bias_mirror_width.patch
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_1p20V_27C --samples 0 -j 1 --out build/model_fault/clean > /dev/null
 	cd build/model_fault/copy && $(SIGNOFF) sim $(CONFIG) model --corner tt_1p20V_27C --samples 0 -j 1 --out ../fault > /dev/null

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model from block simulations at one corner, and its UGB against the transistors.
 
-The stages are simulated apart from the amplifier's schematic at the buffer's operating point, with the wiring of the
-extracted core added node by node, the offset and the trim steps on the buffer with its extracted core, and the
-model's UGB into 50 pF is measured in Icarus.
+The stages are simulated apart from the amplifier's schematic at the buffer's operating point, with the transistors
+of the extracted core as drawn and its wiring added node by node, the offset and the trim steps on the buffer with its
+extracted core, and the model's UGB into 50 pF is measured in Icarus.
 """
 
 import math
@@ -65,15 +65,15 @@ def number(word):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
-def wiring(netlist):
-    """The extracted core's wiring capacitance on the amplifier's nets, none where the core is its schematic."""
+def extracted_core(netlist):
+    """The core's lines in the netlist and the amplifier's nets under their names there, or None for its schematic."""
     text = pathlib.Path(netlist).read_text().replace("\n+", " ")
     block = re.search(r"(?ims)^\.subckt\s+core\s(.*?)^\.ends", text)
     if not block:
         raise Failed(f"{netlist} has no core")
     lines = [line.split() for line in block[1].splitlines() if line.split() and not line.startswith("*")]
     if any(words[0].lower().startswith("x") and words[-1] == "amplifier" for words in lines):
-        return {}, {}, 0.0
+        return None
 
     # the amplifier's nets under their names in the extracted core
     instances = [words for words in (line.split() for line in CORE.read_text().splitlines())
@@ -86,6 +86,15 @@ def wiring(netlist):
     for nodes, _ in devices().values():
         for node in nodes:
             names.setdefault(node, f"{instances[0][0].lower()}_{node}")
+    return lines, names
+
+
+def wiring(netlist):
+    """The extracted core's wiring capacitance on the amplifier's nets, none where the core is its schematic."""
+    core = extracted_core(netlist)
+    if core is None:
+        return {}, {}, 0.0
+    lines, names = core
     wanted = {net for pair in ACROSS for net in pair} | set(GROUND) | set(INSIDE)
     present = set(lines[0]) | {word for words in lines[1:] for word in words[1:]}
     missing = sorted(net for net in wanted if names.get(net) not in present)
@@ -120,6 +129,50 @@ def wiring(netlist):
     if not parameters:
         raise Failed("the extracted core has no wiring capacitance on the amplifier's nets")
     return parameters, inside, total
+
+
+def drawn(netlist, amplifier):
+    """The amplifier's transistors as the extracted core has them, on the schematic's nodes, none for its schematic.
+
+    Each must be one line of the same model, nets, length, width and finger count, so the fingers must be joined.
+    Its junctions and pre_layout=0 go onto the stage copies, since the kit's model adds estimated overlap and fringe
+    capacitance at pre_layout=1 that the extracted wiring already holds."""
+    core = extracted_core(netlist)
+    if core is None:
+        return {}
+    lines, names = core
+    found = {}
+    for name, (nodes, rest) in amplifier.items():
+        if rest[0] not in MODELS[:2]:
+            continue
+        drain, gate, source, bulk = (names[node] for node in nodes)
+        sizes = dict(word.lower().split("=", 1) for word in rest[1:])
+        matches = []
+        for words in lines[1:]:
+            if len(words) < 6 or words[5] != rest[0] or words[2] != gate or words[4] != bulk:
+                continue
+            if sorted((words[1], words[3])) != sorted((drain, source)):
+                continue
+            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            same = [key in values and math.isclose(number(values[key]), number(sizes.get(key, "1")), rel_tol=1e-6)
+                    for key in ("w", "l", "ng")]
+            if all(same):
+                matches.append((words, values))
+        if len(matches) != 1:
+            raise Failed(f"the extracted core has {len(matches)} devices for {name}, one with its fingers joined "
+                         "expected")
+        words, values = matches[0]
+        missing = [key for key in ("ad", "as", "pd", "ps") if key not in values]
+        if missing:
+            raise Failed(f"the extracted {words[0]} for {name} has no {', '.join(missing)}")
+
+        # drain and source are interchangeable in the extraction
+        if words[1] != drain:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        junctions = [f"{key}={values[key]}" for key in ("ad", "as", "pd", "ps")]
+        found[name] = (nodes, rest + junctions + ["pre_layout=0"])
+    return found
 
 
 def copy(amplifier, names, prefix, keep=("vdd", "vss")):
@@ -421,6 +474,7 @@ def main():
     amplifier = devices()
 
     added, inside, wire = wiring(deck.netlist)
+    amplifier.update(drawn(deck.netlist, amplifier))
     op = operating_point(deck, vref)
     parameters = stages(deck, amplifier, op, vref, inside)
     for name, value in added.items():

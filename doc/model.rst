@@ -148,36 +148,48 @@ as follows:
    * - from d3, d1 or tail to any other net
      - a capacitor on that net in the stage's copy, so d3's wiring enters TAU3
 
+The stage copies also take the drawn transistors. Each of the amplifier's transistors must be
+found in the extracted core as exactly one device of the same model, nets, length, width and
+finger count, which holds because make extracted joins the fingers of each device. Its copy then
+takes the drawn junction areas and perimeters and pre_layout=0. At pre_layout=1 the kit's model
+adds an estimate of the overlap and fringe capacitance, which the extracted wiring already
+carries, so schematic devices in the copies would count it twice. Drain and source may be
+swapped in the extraction, and their junctions are swapped back.
+
 When the core has no layout, or the run is made with --schematic, the core in the netlist is
-its schematic and no wiring is added. The bench stops when the extracted core lacks one of these
-nets or a capacitor's value can't be read. Of the drawn core's 788 fF of wiring, 374 fF lands on
-the amplifier's nets (wiring_ff of the model bench), most of it on v1 with 127 fF to ground and
-21 fF to out (c1_pf and c_v1_out_pf at tt_1p20V_27C against the run with --schematic).
+its schematic, no wiring is added and the copies keep the schematic's devices. The bench stops
+when the extracted core lacks one of these nets, a capacitor's value can't be read, or a
+transistor is not found exactly once. Of the drawn core's 759 fF of wiring (the capacitors of
+the joined netlist from make extracted), 345 fF lands on the amplifier's nets (wiring_ff of the
+model bench). Most of it is on v1, with 114 fF to ground and 18 fF to out, as summed by the
+bench's wiring step on that netlist.
 
 The comparator's own offset is left out, since the amplifier's gain divides it by about ten
 thousand.
 
-The bench then measures the model's UGB into 50 pF in Icarus (benches/model_ugb_tb.sv). It drives
-vref with a 0.1 mV sine in the follower, correlates out and the differential input (vref - inn)
-over whole periods, takes their ratio as the open-loop gain, and bisects for the frequency where
-it is 1. The ratio t/(1 - t) of the closed-loop response t is the open-loop gain only where inn
-equals out, and the feedback switch with C_INN puts a pole between them. The model holds vref
-over each time step, so the testbench sets vref to the sine's value at the middle of the step
-and takes out and inn at the step's end against the phase of that instant. With t/(1 - t) and
-half a step of skew the model's UGB read 2.5% high at tt_1p20V_27C (8.007 against 7.807 MHz,
+The bench then measures the model's UGB into 50 pF in Icarus (benches/model_ugb_tb.sv). It
+drives vref with a 0.1 mV sine in the follower, correlates out and the differential input
+(vref - inn) over whole periods, takes their ratio as the open-loop gain, and bisects for the
+frequency where it is 1. The ratio t/(1 - t) of the closed-loop response t is the open-loop gain
+only where inn equals out, and the feedback switch with C_INN puts a pole between them. The
+model holds vref over each time step, so the testbench sets vref to the sine's value at the
+middle of the step and takes out and inn at the step's end against the phase of that instant.
+With t/(1 - t) and half a step of skew the model's UGB read 2.5% high at tt_1p20V_27C (8.007
+against 7.807 MHz on the amplifier before its mirror, mn2 and mnf went to one length,
 doc/runs/model_corners.txt). The bench runs the open-loop bench's deck on the same cells and
 prints the difference as ugb_error_pct (row model_ugb). tests/test_model.py checks the
 measurement against the exact response of the same equations within 0.5%, with the tt
 parameters, with a quarter of gm1 and with capacitance across the stages, and checks the wiring
-taken from a small extracted core.
+and the transistors taken from a small extracted core.
 
 Accuracy
 --------
 
 The model's UGB against the extracted core, both into 50 pF, from the model bench at each corner
 (``signoff sim signoff/buffer.toml model --corner CORNER --samples 0 -j 1``, one corner at a
-time). The model's figure comes from the model in Icarus, the other from the open-loop deck on
-the extracted core with the bias generator and switches as schematics.
+time), on the current amplifier with its fingers joined in the extraction. The model's figure
+comes from the model in Icarus, the other from the open-loop deck on the extracted core with the
+bias generator and switches as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -187,27 +199,33 @@ the extracted core with the bias generator and switches as schematics.
      - Extracted core UGB
      - Error
    * - tt_1p20V_27C
-     - 7.403 MHz
-     - 7.374 MHz
-     - +0.39%
+     - 7.400 MHz
+     - 7.441 MHz
+     - -0.55%
    * - ss_1p08V_m40C
-     - 6.151 MHz
-     - 6.127 MHz
-     - +0.39%
+     - 6.176 MHz
+     - 6.207 MHz
+     - -0.51%
    * - ff_1p32V_85C
-     - 8.903 MHz
-     - 8.858 MHz
-     - +0.51%
+     - 8.900 MHz
+     - 8.952 MHz
+     - -0.58%
 
-Each of the three measures above matters. With the Miller capacitance of mnf, mn2 and mp2
-counted to ground, the UGB read from t/(1 - t) and no wiring, the model reads 8.6%, 8.7% and 9.6%
-above the extracted core at the same corners. At tt_1p20V_27C, putting them in one at a time,
-the UGB measurement took 2.7 points off, the Miller capacitance 4.7 points and the wiring 0.8
-points. What is left has two parts of opposite sign. The bench run with --schematic reads the
-model 0.67% below the core's schematic, which is what the model's eight nodes leave out. The
-extracted devices themselves, one per finger with their drawn junctions, cost the transistors
-1.1% of UGB beyond their wiring, which no node-by-node wiring can carry. These runs are in
-doc/runs/model_corners.txt.
+The error left is what the model's eight nodes leave out. Run with --schematic, where the copies
+and the core are the same schematic devices and no wiring is added, the bench reads the model
+0.61% below the core's schematic at tt_1p20V_27C (7.390 against 7.436 MHz). With schematic
+devices in the copies against the extracted core, the model read 1.2% to 1.3% low at the three
+corners, the estimated overlap and fringe capacitance being counted twice.
+
+On the amplifier before its mirror, mn2 and mnf went to one length, and with one device a finger
+in its extraction, the same bench with schematic copies read 0.4% to 0.5% high. The kit's model
+gives a device of one finger more drain capacitance than its share of a device of many fingers
+(218 fF on the drains of 40 single fingers of mnf, 156 fF on one device of 40 fingers), and with
+its capacitors removed the current core extracted one device a finger reads 1.4% below the
+joined one at tt_1p20V_27C. That slowed the extracted transistors more than the doubly counted
+capacitance slowed the model. On that design the UGB read across the switch, the Miller
+capacitance across its nodes and the wiring node by node took the error from 8.6% to 0.4% at
+tt_1p20V_27C. These runs are in doc/runs/model_corners.txt.
 
 ``make model_parameters`` writes the typical set to rtl/buffer_model_tt_1p20V_27C.svh as the
 macro BUFFER_MODEL_TT_1P20V_27C, for the logic benches and the chip's simulations:

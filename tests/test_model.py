@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The model bench's UGB measurement against the model's exact response, its wiring from an extracted core, and its
-refusals."""
+"""The model bench's UGB measurement against the model's exact response, its wiring and transistors from an
+extracted core, and its refusals."""
 
 import importlib.util
 import math
@@ -98,7 +98,7 @@ def measure(values, folder, define=True):
 
 
 def wiring_cases(tally, folder):
-    """The wiring that the bench takes from a small extracted core, and its refusals."""
+    """The wiring and transistors that the bench takes from a small extracted core, and its refusals."""
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
@@ -128,8 +128,44 @@ def wiring_cases(tally, folder):
     without = [part for part in parts if "xamp_v2" not in part]
     tally.check("an extracted core without v2 stops the bench", run(without) is None)
     tally.check("a capacitor without a value stops the bench", run(parts + ["cw10 trim_b vss"]) is None)
-    schematic = run(["xamp vdd vss inp inn out ibias trim_a trim_b amplifier"])
+    schematic_core = ["xamp vdd vss inp inn out ibias trim_a trim_b amplifier"]
+    schematic = run(schematic_core)
     tally.check("the core's schematic has no wiring", schematic == ({}, {}, 0.0))
+
+    # each transistor of the amplifier drawn as one line with its fingers joined, mn2 with drain and source swapped
+    amplifier = bench.devices()
+    names = {"d1": "trim_a", "v1": "trim_b"}
+    transistors = {}
+    for name, (nodes, rest) in amplifier.items():
+        if not rest[0].startswith("sg13"):
+            continue
+        nets = [names.get(node, node if node in ports.split() else f"xamp_{node}") for node in nodes]
+        if name == "xmn2":
+            nets[0], nets[2] = nets[2], nets[0]
+        junctions = "ad=1p as=2p pd=3u ps=4u pre_layout=0"
+        transistors[name] = f"X{len(transistors)} {' '.join(nets)} {' '.join(rest)} {junctions}"
+
+    def devices(lines):
+        netlist = pathlib.Path(folder) / "core.spice"
+        netlist.write_text("\n".join([ports, *lines, ".ends core"]) + "\n")
+        try:
+            return bench.drawn(netlist, amplifier)
+        except bench.Failed:
+            return None
+
+    found = devices(list(transistors.values()))
+    good = found is not None and set(found) == set(transistors) and all(
+        found[name][0] == amplifier[name][0] and found[name][1][-1] == "pre_layout=0" for name in found)
+    good = good and found["xmnf"][1][-5:-1] == ["ad=1p", "as=2p", "pd=3u", "ps=4u"]
+    good = good and found["xmn2"][1][-5:-1] == ["ad=2p", "as=1p", "pd=4u", "ps=3u"]
+    tally.check("drawn transistors on the schematic's nodes, junctions swapped with drain and source", good)
+    split = [line for name, line in transistors.items() if name != "xmnf"]
+    sizes = dict(word.split("=") for word in amplifier["xmnf"][1][1:])
+    half = f"w={bench.number(sizes['w']) / 2:g} ng={bench.number(sizes['ng']) / 2:g}"
+    mnf = transistors["xmnf"].replace(f"w={sizes['w']}", "").replace(f"ng={sizes['ng']}", half)
+    tally.check("a device left in two halves stops the bench", devices(split + [mnf, mnf]) is None)
+    tally.check("a device missing from the extracted core stops the bench", devices(split) is None)
+    tally.check("the core's schematic has no drawn devices", devices(schematic_core) == {})
 
 
 def close(value, expected):

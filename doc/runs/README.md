@@ -1,10 +1,12 @@
 # Recorded runs
 
 The text files here are written by make targets and committed as they came out, failures
-included, except output_stage.txt, top_budget.txt, noise_sources.txt and model_corners.txt, which
-record hand runs and say how each was made. In powerup.txt, cputime.txt and model_fault.txt the core is the drawn layout
-extracted by Magic (model_fault.txt takes the stages from the schematic, as the model bench
-does), and the other blocks are schematics. ccb_worth.txt simulates every block as a schematic.
+included, except output_stage.txt, top_budget.txt, noise_sources.txt and model_corners.txt,
+which record hand runs and say how each was made. Where a file simulates the drawn core, the
+core is Magic's extraction with the fingers of each device joined (model_fault.txt copies the
+amplifier's stages with the drawn transistors' junctions, as the model bench does), and the
+other blocks are schematics. ccb_worth.txt and output_stage.txt simulate every block as a
+schematic, and ccb_worth.txt predates the present output stage.
 
 | File | Written by | What it holds |
 |---|---|---|
