@@ -86,19 +86,20 @@ def spread(runs, names):
 
 
 def limits_of(text):
-    """name=low:high pairs; either side may be empty."""
+    """NAME=LOW:HIGH, either side may be empty, with @CORNER where the limit holds at one corner."""
     limits = {}
     for item in text or []:
-        name, _, bounds = item.partition("=")
-        low, _, high = bounds.partition(":")
-        if not name or not _:
-            raise Failed(f"limit {item!r} is not NAME=LOW:HIGH")
-        limits[name] = (float(low) if low else None, float(high) if high else None)
+        name, equal, bounds = item.partition("=")
+        bounds, _, corner = bounds.partition("@")
+        low, colon, high = bounds.partition(":")
+        if not name or not equal or not colon:
+            raise Failed(f"limit {item!r} is not NAME=LOW:HIGH[@CORNER]")
+        limits[name] = (float(low) if low else None, float(high) if high else None, corner)
     return limits
 
 
 def margin(value, bounds):
-    low, high = bounds
+    low, high = bounds[:2]
     sides = [value - low if low is not None else math.inf, high - value if high is not None else math.inf]
     return min(sides)
 
@@ -112,7 +113,7 @@ def compare(before, after, names, limits):
     for run in sorted(before, key=split):
         for name in names:
             old, new = before[run][name], after[run][name]
-            if name in limits:
+            if name in limits and run.startswith(limits[name][2]):
                 allowed = margin(old, limits[name]) / 10
                 within = abs(new - old) <= allowed
                 moved += not within
@@ -130,7 +131,8 @@ def main(argv=None):
     parser.add_argument("--figures", required=True, help="comma-separated figure names")
     parser.add_argument("--runs", nargs="+", required=True, help="signoff sim output folders")
     parser.add_argument("--against", nargs="+", help="the folders of the earlier runs, for compare")
-    parser.add_argument("--limit", nargs="*", help="NAME=LOW:HIGH, the limit that a figure's margin is taken to")
+    parser.add_argument("--limit", nargs="*",
+                        help="NAME=LOW:HIGH[@CORNER], the limit that a figure's margin is taken to, at one corner if named")
     args = parser.parse_args(argv)
     names = args.figures.split(",")
     try:

@@ -50,6 +50,16 @@ def main():
                 len(moved) == 1 and moved[0].startswith("tt_vref_0.25_sample_2 idle_ua"))
     tally.check("compare fails when a figure moved too far", status == 1)
 
+    # a limit that holds at another corner judges nothing here
+    status, out, _ = quiet(["compare", "--bench", "top", "--figures", ",".join(NAMES),
+                            "--runs", str(CASES / "after"), "--against", str(CASES / "before"),
+                            "--limit", "offset_mv=-1:1", "idle_ua=:600@ff"])
+    tally.check("a limit of another corner is not applied", status == 0 and " NO" not in out)
+    status, out, _ = quiet(["compare", "--bench", "top", "--figures", ",".join(NAMES),
+                            "--runs", str(CASES / "after"), "--against", str(CASES / "before"),
+                            "--limit", "offset_mv=-1:1", "idle_ua=:600@tt"])
+    tally.check("a limit of this corner is applied", status == 1)
+
     # swapped sides read as a move too
     status, _, _ = quiet(["compare", "--bench", "top", "--figures", ",".join(NAMES),
                           "--runs", str(CASES / "before"), "--against", str(CASES / "after"),
