@@ -27,10 +27,9 @@ set num_threads=1
 * the bridges and d_cosim would cut trtol to 1 for the whole circuit
 set xtrtol=7
 
-* 2e-4 halves the cost of 1e-4 and keeps every code of CI's samples; at 5e-4 one sample whose
-* last decision sits at the rounding boundary took the other code, and at 1e-3 some runs
-* stopped where the strobe kicks vref
-option reltol=2e-4
+* reltol stays at 1e-4: at 2e-4 three of 186 draws stopped where the strobe kicks vref, and at
+* 5e-4 a draw whose last decision sits at the rounding boundary took the other code
+option reltol=1e-4
 
 save vdd out vref done rst_n code5 code4 code3 code2 code1 code0 vsup#branch
 tran 10n 72u 0 100n uic
