@@ -145,7 +145,7 @@ offset_untrimmed and offset_trimmed).
 
 .. image:: plots/core_layout.png
 
-The drawn core, 119.6 um by 128.1 um (15,321 um2).
+The drawn core, 119.6 um by 129.1 um (15,440 um2).
 
 Output noise
 ------------

@@ -161,9 +161,11 @@ Top bench stopped at its first timepoints
    loads but no ramp, samples 19 and 20 still stopped. With the wire loads and the 0.1 us ramp,
    two of the sixty samples of a CI run and five of the first 127 runs of make top_spread
    stopped near 43 ns, with vdd near 0.45 V, on the clock buffer's inner node. A ramp of 1 us
-   runs them. At reltol 1e-3 a sample at ff_1p32V_85C also stopped at 60.5 us on vref, where
-   the strobe kicks the line, and it runs at 5e-4. The bench now ramps the supply in 1 us with
-   reset held and runs at reltol 5e-4.
+   ran them, but sample 3 at tt_1p20V_27C then stopped at 0.27 us on clk. The ramp now has a
+   breakpoint every 20 ns, which keeps the step short while the kit cells come up, and it runs
+   every one of these cases. An initial condition on the buffers' nodes with the supply at full
+   voltage instead still stopped samples 19 and 20. At reltol 1e-3 a sample at ff_1p32V_85C
+   also stopped at 60.5 us on vref, where the strobe kicks the line.
 
 Cost of the top bench
    One top run took 105 s of CPU at ss_1p08V_m40C (hand run of the deck that signoff wrote):
@@ -171,15 +173,20 @@ Cost of the top bench
    matrix solution, so the device evaluations set the cost. The XSPICE bridges and d_cosim made
    ngspice cut trtol to 1, and ``set xtrtol=7`` took it to 8,338 time points and 69 s. reltol
    5e-4 in the bench alone then took it to 5,049 time points and 42 s, and 1e-3 to 3,777 and
-   28 s, with offset_mv and idle_ua the same to five digits, but 1e-3 stopped a run (above).
-   The clock edges set the step through the whole run (40 to 50 points
-   a microsecond), so the wait before reset went from 10 to 6 us, of which the follower needs
-   less than 3 us after the supply ramp. Magic extracts each finger as its own transistor (324
-   in the core against 52 devices once fingers on the same nets are joined), and the joined
-   netlist halved the run
-   again: 20.6 s against 49.7 s for the same run, with the same figures to five digits except
-   the printed switch step, which reads a 30 ns transient after a switch edge (0.588 against
-   0.558 mV).
+   28 s, with offset_mv and idle_ua the same to five digits on that run. On CI's samples at
+   5e-4, however, sample 10 at ff_1p32V_85C with vref 0.25 V took code 33 instead of 34
+   (offset -0.267 against +0.202 mV), a last decision at the rounding boundary. 2e-4 kept that
+   code, but in make top_spread three of 186 draws (one of them sample 10 at ss_1p08V_m40C with
+   vref 0.35 V, which CI runs) stopped with 'timestep too small' on vref at a strobe, where the
+   comparator kicks the line. At 1e-4 with trtol at 7 all three run, so the bench keeps 1e-4.
+   The clock edges set the step through the whole
+   run (40 to 50 points a microsecond), so the wait before reset went from 10 to 6 us, of which
+   the follower needs less than 3 us after the supply ramp. Magic extracts each finger as its
+   own transistor (324 in the core against 52 devices once fingers on the same nets are
+   joined), and the joined netlist halved the run again: 20.6 s against 49.7 s for the same
+   run at 1e-3, with the same figures to five digits except the printed switch step, which
+   reads a 30 ns transient after a switch edge (0.588 against 0.558 mV). A run of the present
+   bench at ss_1p08V_m40C takes about 36 s (make cputime, doc/runs/cputime.txt).
 
 Operating point of the buffer at ss_1p08V_m40C
    With a chain of ten sg13g2_dlygate4sd3_1 cells in the nonoverlap block, the operating point

@@ -192,7 +192,7 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - CI took 51 to 68 minutes on 8 cores, most of it in 66 top runs of 190 to 210 s of CPU, and
        would take about four hours on 2 cores against the 120-minute stop.
      - blocks landing
-     - The top bench keeps trtol at 7 (xtrtol) and runs at reltol 5e-4, ramps the supply from
+     - The top bench keeps trtol at 7 (xtrtol) at reltol 1e-4, ramps the supply from
        zero and waits 6 us before reset instead of 10 us. The core is simulated from Magic's
        extraction with the fingers of each device joined (324 transistors into 52 devices).
        The comparator bench takes a 0.5 ns ceiling on its step instead of 0.1 ns. Every deck
@@ -251,8 +251,8 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - The top bench stopped at its first timepoint on samples 19 and 20 at ff_1p32V_85C with
        vref 0.25 V.
      - blocks offset_trimmed on fresh seeds
-     - The supply ramps from zero in 1 us with reset held, and clk and rst_n carry a 5 fF wire
-       load, since the bridges load them with nothing.
+     - The supply ramps from zero in 1 us with a breakpoint every 20 ns and reset held, and clk
+       and rst_n carry a 5 fF wire load, since the bridges load them with nothing.
      - make top_spread (doc/runs/top_spread.txt): 30 samples at each corner and level, every
        sample printing its figures.
    * - N5
