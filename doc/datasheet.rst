@@ -99,6 +99,37 @@ the half-step cell turns off, which rounds the result to the nearest code, and d
 the end of cycle 58. The code is then held, and the logic's clock stops behind the kit's clock
 gate. The schedule is in the calibration logic's page (doc/sar_logic.rst).
 
+Supply current
+--------------
+
+Once done is high the comparator and the logic's clock are stopped, and the supply current is
+that of the bias generator and the amplifier (bench top, the average over the 5 us after done,
+extracted core). The output stage's current follows the bias current, so the spread over the
+corners is that of the constant-gm bias and the temperature. The figures come from make
+top_spread (doc/runs/top_spread.txt): typical is the nominal run at the two levels, least and
+greatest are over the 30 mismatch samples at each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least
+     - Typical
+     - Greatest
+   * - tt_1p20V_27C
+     - 302 uA
+     - 340 to 355 uA
+     - 391 uA
+   * - ss_1p08V_m40C
+     - 182 uA
+     - 215 to 227 uA
+     - 258 uA
+   * - ff_1p32V_85C
+     - 444 uA
+     - 486 to 504 uA
+     - 545 uA
+
+
 Results
 -------
 
