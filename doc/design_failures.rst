@@ -348,7 +348,10 @@ Comparator bench stopped under the crossed-gate fault
 Cost of the comparator bench
    One comparator run took about 155 s of CPU at ss_1p08V_m40C, since both transients (12.5 us,
    then eleven of 2 us in the offset search) kept a 0.1 ns ceiling on the step, about 125,000
-   points in the first alone. With a ceiling of 0.5 ns the strobe edges still set the step where
-   the latch regenerates. The decisions are the same, the idle current moves by less than 5%
-   and the kickback by less than 0.3%, and a run takes about 28 s. The crossed-gate fault still
-   runs to its end and decides wrongly in all six runs at the three corners.
+   points in the first alone. With a ceiling of 0.5 ns a run took about 28 s with the same
+   decisions, the idle current within 5% and the kickback within 0.3%, but in the clean-clone
+   CI run the run at ff_1p32V_85C with vref 0.25 V stopped with 'timestep too small' on inn at
+   the first strobe, so the row had no value there and the crossed-gate fault counted as
+   missed. At 0.25 ns that run resolves (about 41 s against 102 s at 0.1 ns), the clean bench
+   passes at the three corners and the three crossings, and the crossed-gate fault runs to its
+   end and decides wrongly in all six runs at the three corners.

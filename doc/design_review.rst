@@ -195,7 +195,7 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - The top bench keeps trtol at 7 (xtrtol) at reltol 1e-4, ramps the supply from
        zero and waits 6 us before reset instead of 10 us. The core is simulated from Magic's
        extraction with the fingers of each device joined (324 transistors into 52 devices).
-       The comparator bench takes a 0.5 ns ceiling on its step instead of 0.1 ns. Every deck
+       The comparator bench takes a 0.25 ns ceiling on its step instead of 0.1 ns. Every deck
        sets num_threads=1 and its own options where they differ.
      - make cputime (doc/runs/cputime.txt). doc/runs/top_budget.txt holds every top figure of
        CI's samples at the three corners with the committed and the new settings on the same
