@@ -134,7 +134,7 @@ Results
 -------
 
 The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
-sign-off runs of .ci/run on a clean clone at commit 435f0d9, the run that the README's table
+sign-off runs of .ci/run on a clean clone at commit 3895953, the run that the README's table
 comes from. It names each figure's configuration and source. Typical is the
 nominal run at the corner, or the mean of the samples where a row has only samples. In the
 buffer's configuration the core (amplifier, trim DAC and capacitors) is the drawn layout

@@ -282,6 +282,13 @@ Wiring capacitance on v1
    loop_gain open_loop --schematic``, the extracted ones from the CI run of signoff/buffer.toml.
 
 
+Layout fault refused by the extraction
+   With the configurations simulating the joined extraction, the layout fault first rebuilt
+   both the layout and the extraction. signoff's extraction refuses a layout that does not
+   match the schematic, so the fault's build failed, which signoff counts as no catch. The
+   fault now rebuilds the layout alone, and LVS on Magic's extraction of the faulty layout
+   catches it.
+
 Real-number model
 -----------------
 
