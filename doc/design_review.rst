@@ -97,8 +97,9 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        and the wider output stage, make cputime read 630.8 s for the nominal run and two mismatch
        samples (about 210 s a run, with other runs sharing the machine; 567 s on an idle one
        before the capacitors were resized), which misses the budget of 2 CPU minutes, and the spec check of
-       signoff/buffer.toml took 2016 s of wall time in the last clean-clone CI run. The wall time of the whole CI run is
-       recorded in the README.
+       signoff/buffer.toml took 2016 s of wall time in the last clean-clone CI run. D1 made the
+       bench cheaper: make cputime now reads 35.9 s a run, and the README records the wall and
+       CPU time of the whole CI run (13 min 11 s and 73 CPU-minutes at commit 3895953).
    * - R10
      - The current budget was added up wrongly.
      - cosmetic
@@ -197,9 +198,10 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        extraction with the fingers of each device joined (324 transistors into 52 devices).
        The comparator bench takes a 0.25 ns ceiling on its step instead of 0.1 ns. Every deck
        sets num_threads=1 and its own options where they differ.
-     - make cputime (doc/runs/cputime.txt). doc/runs/top_budget.txt holds every top figure of
-       CI's samples at the three corners with the committed and the new settings on the same
-       netlist. The README records the wall and CPU time of a clean-clone CI run.
+     - make cputime (doc/runs/cputime.txt): 35.9 s a run. doc/runs/top_budget.txt holds every
+       top figure of CI's samples at the three corners with the earlier and the present settings
+       on the same netlist, none moved by more than a tenth of its margin. The clean-clone CI
+       run at commit 3895953 took 13 min 11 s of wall time and 73 CPU-minutes (README).
    * - D2
      - The output noise was neither measured nor stated, and the datasheet blamed the clocked
        comparator.
