@@ -158,7 +158,8 @@ Open-loop gain and phase into 50 pF at vref 0.3 V, three corners (bench open_loo
 .. image:: plots/phase_margin_load.png
 
 Phase margin in unity gain against load from 1 to 100 pF, three corners and three levels
-(bench loop_gain). The specification's range ends at 50 pF.
+(bench loop_gain). The specification's range ends at 50 pF. Beyond it the margin falls to about
+44 degrees at 100 pF at ff_1p32V_85C, since the output stage draws less current than before.
 
 .. image:: plots/psrr.png
 

@@ -60,7 +60,7 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        closed at the middle code for 8 cycles before the first trial (58 cycles in all).
      - startup row at ramps of 0.1 and 100 us. make powerup runs the whole buffer with its
        logic from a supply ramp of 0.1 and 100 us, with reset released 20 us after vdd is in
-       range, at the three corners (doc/runs/powerup.txt): 58 cycles and at most 0.22 mV of
+       range, at the three corners (doc/runs/powerup.txt): 58 cycles and at most 0.23 mV of
        error in every run.
    * - R6
      - With stage 2 at 20 uA the lower non-dominant pole lies near the UGB at 50 pF.

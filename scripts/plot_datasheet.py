@@ -26,7 +26,7 @@ LOADS = ["1p", "1.7p", "2.8p", "4.6p", "7.7p", "13p", "22p", "36p", "50p", "60p"
 REUSE = False
 
 
-def simulate(bench, name, corners, *at):
+def simulate(bench, name, corners, *at, past_rows=False):
     out = ROOT / "build/plots" / name
     if REUSE:
         if not (out / "spec/values.csv").is_file():
@@ -37,7 +37,11 @@ def simulate(bench, name, corners, *at):
         command += ["--at", setting]
     command += ["--samples", "0", "-j", "2", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
+
+    # signoff sim exits 1 where a row misses; a sweep past a row's loads may miss it there, and a
+    # run without its figure is caught where the values are counted
+    missed = past_rows and done.returncode == 1 and (out / "spec/values.csv").is_file()
+    if done.returncode and not missed:
         sys.exit(f"plot_datasheet: {' '.join(command)} failed\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return out
 
@@ -165,7 +169,8 @@ def open_loop():
 
 
 def phase_margin_load():
-    out = simulate("loop_gain", "phase_margin_load", CORNERS, "vref=" + ",".join(LEVELS), "cload=" + ",".join(LOADS))
+    out = simulate("loop_gain", "phase_margin_load", CORNERS, "vref=" + ",".join(LEVELS), "cload=" + ",".join(LOADS),
+                   past_rows=True)
     margins = {}
     for row, where, value in values(out):
         if row == "phase_margin":
