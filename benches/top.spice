@@ -27,9 +27,8 @@ set num_threads=1
 * the bridges and d_cosim would cut trtol to 1 for the whole circuit
 set xtrtol=7
 
-* reltol stays at 1e-4: at 2e-4 three of 186 draws stopped where the strobe kicks vref, and at
-* 5e-4 a draw whose last decision sits at the rounding boundary took the other code
-option reltol=1e-4
+* reltol stays at the configuration's 1e-4: at 2e-4 three of 186 draws stopped where the strobe
+* kicks vref, and at 5e-4 a draw whose last decision sits at the rounding boundary took the other code
 
 save vdd out vref done rst_n code5 code4 code3 code2 code1 code0 vsup#branch
 tran 10n 72u 0 100n uic
