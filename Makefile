@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all build cosim netlists layout extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth plots datasheet clean
+.PHONY: all build cosim netlists layout extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts plots datasheet clean
 
 all: build
 
@@ -115,6 +115,11 @@ model_fault: build
 ccb_worth: netlists
 	mkdir -p doc/runs
 	$(PYTHON) scripts/ccb_worth.py --jobs 2
+
+# the other bias-line variants tried against ccb_worth's aim, recorded in doc/runs
+blc_attempts: netlists
+	mkdir -p doc/runs
+	$(PYTHON) scripts/blc_attempts.py --jobs 2
 
 # datasheet plots from fresh runs, and the offsets of the last sign-off run of the buffer
 SIGNOFF_RUNS ?= build/signoff

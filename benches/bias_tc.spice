@@ -3,15 +3,20 @@ xdut vdd vss ibias ibias_dac bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* amplifier stand-ins
+* amplifier stand-ins: every device on the bias line as in circuits/amplifier.spice, the diode,
+* the tail, mp2 (its drain on a source at its level in hold) and ccb (its far plate on a quiet node)
 vbiasm vdd vbias_top 0
-xmbias ibias ibias vbias_top vdd sg13_lv_pmos w=8u l=2u
+xmbias ibias ibias vbias_top vdd sg13_lv_pmos w=40u l=2u ng=10
+vmp2m vdd vmp2_top 0
+xmp2 v2 ibias vmp2_top vdd sg13_lv_pmos w=48u l=2u ng=8
+vv2 v2 0 0.4
+xccb ibias vss cap_cmim w=14u l=14u
 vdacm vdd vdac_top 0
 xdacref ibias_dac ibias_dac vdac_top vdd sg13_lv_pmos w=20u l=10u
 vtailm vdd vtail_top 0
-xtail tail ibias vtail_top vdd sg13_lv_pmos w=12u l=2u
+xtail tail ibias vtail_top vdd sg13_lv_pmos w=12u l=2u ng=3
 
-* replica input pair, 0.75 ibias a side
+* replica input pair, half the tail a side
 xpa da inp tail tail sg13_lv_pmos w=80u l=1u ng=8
 xpb db inn tail tail sg13_lv_pmos w=80u l=1u ng=8
 vprobe da dl 0
@@ -36,8 +41,9 @@ let startup_branch_ua = 1e6*op1.@n.xdut.xms1.nsg13_lv_pmos[ids]
 let gm1_us = 1e6*mag(ac1.vprobe#branch)/0.5
 let pair_ua = 1e6*op1.vprobe#branch
 let tail_ua = 1e6*op1.vtailm#branch
-let generator_ua = -1e6*op1.vsup#branch - ibias_ua - ibias_dac_ua - tail_ua
-print ibias_ua ibias_dac_ua startup_branch_ua gm1_us pair_ua generator_ua
+let mp2_ua = 1e6*op1.vmp2m#branch
+let generator_ua = -1e6*op1.vsup#branch - ibias_ua - ibias_dac_ua - tail_ua - mp2_ua
+print ibias_ua ibias_dac_ua startup_branch_ua gm1_us pair_ua mp2_ua generator_ua
 
 * ibias_dac over gm1 at -40, 27 and 85 C
 option temp=-40

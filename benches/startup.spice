@@ -9,9 +9,13 @@ rsup src vdd 1
 vgnd vss 0 0
 xdut vdd vss ibias ibias_dac bias
 
-* amplifier and dac reference stand-ins
+* amplifier and dac reference stand-ins: every device on the bias line as in
+* circuits/amplifier.spice, the diode, the tail and mp2 (drains on vss) and ccb (far plate on vss)
 vbiasm vdd vbias_top 0
-xmbias ibias ibias vbias_top vdd sg13_lv_pmos w=8u l=2u
+xmbias ibias ibias vbias_top vdd sg13_lv_pmos w=40u l=2u ng=10
+xtail vss ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=3
+xmp2 vss ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
+xccb ibias vss cap_cmim w=14u l=14u
 vdacm vdd vdac_top 0
 xdacref ibias_dac ibias_dac vdac_top vdd sg13_lv_pmos w=20u l=10u
 

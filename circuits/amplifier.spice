@@ -1,12 +1,14 @@
 .subckt amplifier vdd vss inp inn out ibias d1 v1
 
 * bias line
-xmbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-* 10 uA diode; long l so tail and mp2 track vdd
+xmbias ibias ibias vdd vdd sg13_lv_pmos w=40u l=2u ng=10
+* 50 uA diode, 5/6 of mp2, so the line is a fast current buffer for ccb: its pole stays above
+* three times the unity-gain frequency (bias_line bench); at 10 uA and 6 x it sat at the unity-gain
+* frequency itself. One length with the tail and mp2, so their ratio holds over temperature
 
 * input stage
 xmtail tail ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=3
-* 15 uA, 1.5 x mbias
+* 15 uA, 0.3 x mbias
 xminn d1 inn tail tail sg13_lv_pmos w=80u l=1u ng=8
 xminp v1 inp tail tail sg13_lv_pmos w=80u l=1u ng=8
 * wide pair keeps |vgs| near 0.45 V at ss, cold, for tail headroom at vref 0.35 V
@@ -21,7 +23,7 @@ xmn2 v2 v1 vss vss sg13_lv_nmos w=79.6u l=1.5u ng=8
 * 6.63 x mirror, not 8: the mirror also carries half the dac current, so at 8 x mn2 asked
 * 12 uA more than mp2 gives, and that imbalance drifted the offset by 0.24 mV over temperature
 xmp2 v2 ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
-* 6 x mbias
+* 1.2 x mbias, 60 uA
 
 * output stage
 xmn3 d3 v2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
@@ -36,16 +38,17 @@ xmnf out v1 vss vss sg13_lv_nmos w=320u l=1.5u ng=40
 
 * compensation
 * top plates on v1 and the bias line, bottom plates on the low-impedance side
-xcc1 v1 c1 cap_cmim w=44u l=44u
+xcc1 v1 c1 cap_cmim w=46u l=46u
+* sets the unity-gain frequency; 46u gives 58 deg at 50 pF, ff, 85 C, the worst case
 xrc out c1 vss rppd w=1u l=2u b=0
 * about 0.5 kohm; longer ones made the mnf loop through cc1 ring at light loads
 xcc2 v1 c2 cap_cmim w=30u l=30u
 xr2 v2 c2 vss rppd w=1u l=14u b=0
 * about 3.5 kohm; damps the feed-forward from v1 through cc2 into stage 3, which
 * resonated with the output near 80 MHz at 1 pF; above about 20u the inner loop loses cc2
-xccb ibias out cap_cmim w=20u l=20u
-* ccb makes mp2 an inverting current buffer for out. Sized with cc1 at equal phase margin:
-* 20u with cc1 at 44u gives more UGB and less capacitance than 40u with 40u, and keeps
-* about 2.4 dB more gain margin than cc1 alone
+xccb ibias out cap_cmim w=14u l=14u
+* ccb makes mp2 an inverting current buffer for out. 14u is the largest side that keeps the
+* line's pole above three times the unity-gain frequency at every corner; what it buys against
+* cc1 alone at equal phase margin is in the datasheet (make ccb_worth)
 
 .ends amplifier

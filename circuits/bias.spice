@@ -25,9 +25,9 @@ xms1 start vn vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, static current below 1 
 xms2 start vn vss vss sg13_lv_nmos w=4u l=2u $ sinks 2.5 uA, outruns xms1
 xms3 vp start vn vss sg13_lv_nmos w=0.5u l=1u $ small kick, off once running
 
-* ibias sink, 4x core
-xmo mo vn vss vss sg13_lv_nmos w=16u l=2u ng=4 $ 4x m3 for 10 uA
-xmoc ibias casn mo vss sg13_lv_nmos w=16u l=1u ng=4
+* ibias sink, 20x core: the amplifier's bias diode runs at 50 uA so that its line is fast
+xmo mo vn vss vss sg13_lv_nmos w=80u l=2u ng=20 $ 20x m3 for 50 uA
+xmoc ibias casn mo vss sg13_lv_nmos w=80u l=1u ng=20
 
 * ctat branch
 * r2 takes vgs of m9, so m9 carries the core copy less vgs/r2

@@ -9,7 +9,7 @@ tail drives an NMOS mirror, whose output v1 drives the NMOS common source of sta
 feed-forward NMOS mnf at the output. Stage 2 (mn2, about 60 uA) has the PMOS current source mp2
 as its load and drives stage 3, an NMOS (about 30 uA at typical) into a PMOS diode that
 mirrors 7.1 times into the output PMOS mp3. The tail and mp2 take their gate from the bias line, the diode-connected PMOS
-mbias, which the bias generator's ibias sink feeds with 10 uA. The node of that line is the
+mbias, which the bias generator's ibias sink feeds with 50 uA. The node of that line is the
 port ibias.
 
 .. list-table:: Signs from node to node
@@ -35,11 +35,11 @@ port ibias.
      - ccb from out to the bias line, through mp2
 
 The compensation is reverse nested Miller with a nulling resistor (cc1 in series with rc from
-out to v1, and cc2 in series with r2 from v2 to v1) plus bias-line compensation. The bias-line capacitor ccb runs
-from out to the diode-connected bias line, so a rise of out lifts the gate of mp2, which then
-sources less current into v2, and mp2 acts as an inverting current buffer. The tail sees the
-same ripple as a common-mode step, which the mirror rejects. The trim DAC has its own
-reference, so the bias line does not modulate the trim current.
+out to v1, and cc2 in series with r2 from v2 to v1) plus bias-line compensation. The bias-line
+capacitor ccb runs from out to the diode-connected bias line, so a rise of out lifts the gate of
+mp2, which then sources less current into v2, and mp2 acts as an inverting current buffer. The
+tail sees the same ripple as a common-mode step, which the mirror rejects. The trim DAC has its
+own reference, so the bias line does not modulate the trim current.
 
 .. list-table:: Compensation
    :header-rows: 1
@@ -48,8 +48,8 @@ reference, so the bias line does not modulate the trim current.
      - Device
      - Value
    * - cc1
-     - cap_cmim 44 um by 44 um
-     - about 2.9 pF
+     - cap_cmim 46 um by 46 um
+     - about 3.2 pF
    * - rc
      - rppd 1 um by 2 um
      - about 0.5 kohm
@@ -60,8 +60,8 @@ reference, so the bias line does not modulate the trim current.
      - rppd 1 um by 14 um
      - about 3.5 kohm
    * - ccb
-     - cap_cmim 20 um by 20 um
-     - about 0.6 pF
+     - cap_cmim 14 um by 14 um
+     - about 0.3 pF
 
 The nulling resistor is kept small and the stage-3 driver fast because two loops inside the
 amplifier ring at light loads otherwise. Through cc1 and rc, mnf sees out through rc into the
@@ -71,24 +71,49 @@ limits it above the zero it makes with cc2 (see the design failures). cc1, cc2 a
 their top plates on v1 and on the bias line, and their bottom plates, with the larger
 capacitance to the substrate, on the lower-impedance side.
 
-ccb and cc1 are sized together at equal phase margin, on the schematic (recorded run
-ccb_worth, doc/runs/ccb_worth.txt, made before the output stage and the mirror took their
-present sizes). Against ccb at 40 um, which needs cc1 at 40.5 um for the same
-worst margin, ccb at 20 um with cc1 at 44 um gives 7% more of the least UGB (6.21 against
-5.78 MHz) with 22% less compensation capacitance (4.87 against 6.23 pF at tt). In this
-amplifier ccb does not buy bandwidth or capacitance against cc1 alone: without ccb, cc1 at
-44.5 um reaches the same margin with 13% more UGB and 11% less capacitance. What ccb buys is
-gain margin, since it damps the light-load resonance. The least gain margin over the three
-corners is 14.06 dB with it and 11.70 dB without, and PSRR at 100 kHz stays within 0.3 dB.
+Bias line
+---------
+
+The current buffer works only while its line is a low-impedance node. The line's pole is the
+diode's conductance over everything on the line (the gates of mbias, the tail and mp2, their
+wiring and ccb), and it must lie at least three times above the unity-gain frequency, or ccb
+acts as plain capacitance on a slow node. The diode therefore carries 50 uA and mp2 is 1.2 times
+it (60 uA), where it carried 10 uA with mp2 at six times, which put the pole at the unity-gain
+frequency itself (6.5 MHz at ss_1p08V_m40C). The line's speed comes from the diode's current
+and the lower ratio alone. mbias, the tail and mp2 keep one length (2 um) and one generator leg,
+because a ratio of two lengths drifts with temperature into the held code and a shorter mp2
+costs stage 2's gain. The extra 40 uA is the price.
+
+The bias_line bench drives a unit AC current into the line of the follower in hold and
+superposes a second run with the current into out, so that out stays still. The loop through
+ccb is then open and the impedance left is the line as the current buffer sees it. Its 3 dB
+point over the loop's crossover (the tian probe of loop_gain, at the same load) is the row
+bias_line_pole, at least 3 at every corner, both levels, 1 and 50 pF, and at the crossings.
+
+Two other ways to a fast line were weighed. A cascode current buffer (ccb on the source of an
+NMOS cascode under the diode, so that ccb leaves the gate line) needs a gate line from the
+generator and a new port, and on the schematic (make blc_attempts, doc/runs/blc_attempts.txt)
+none of its sizes reached the design's phase margin with 10 dB of gain margin. Putting the tail
+on a line of its own would take a second generator leg, and its 24 um2 of gate is a small part of
+the line.
+
+ccb and cc1 are sized together at equal worst phase margin on the schematic (make ccb_worth,
+doc/runs/ccb_worth.txt). ccb is held to 14 um by the line's pole, since at 20 um the pole falls
+to 3.2 times the crossover and at 28 um to 2.7. At 14 um ccb buys 0.7 dB of gain margin and
+costs 1.3% of the least UGB and 6.5% of compensation capacitance against cc1 alone at 46 um, and
+PSRR at 100 kHz moves by 0.02 dB. The bias-line compensation paper (Table III) gains 42% of
+bandwidth and 40% of capacitance. Here the output pole at 50 pF sets the margin, and a fast
+current buffer across stage 3 separates the v2 pole from it but cannot move it, so the gain of
+the paper is out of reach with this output stage (three attempts, in the design failures).
 
 The stage-1 mirror, mn2 and mnf are 1.5 um long, so the ratio of mnf's current to mn2's stays
 between 3.2 and 3.8 over the corners, where it ran from 3.1 to 6.4 with mnf at 1 um and mn2 at
-2 um. The output current is that ratio times mp2's current, which is six times the bias
+2 um. The output current is that ratio times mp2's current, which is 1.2 times the bias
 line's, so it follows the bias current alone.
 At 2 um the gate of mnf loaded v1 and cost gain margin, and at 1 um the DC gain fell to 75.5 dB
 at ff, 85 C, 1.08 V (doc/runs/output_stage.txt). mnf (320 um) carries about 210 uA at typical,
-and the supply current of the follower is 221 to 495 uA over the corners (operating points on
-the schematic). mn2 is 6.63 times the mirror, not 8 times, because the mirror also carries half
+and the supply current after calibration is 243 to 559 uA over the corners (nominal runs of make
+top_spread, extracted core). mn2 is 6.63 times the mirror, not 8 times, because the mirror also carries half
 of the trim DAC's current. At 8 times mn2 asked about 12 uA more than mp2 gives, and that
 imbalance reached the input through gm1, which falls with temperature, so the offset at the
 reset code drifted by 0.24 mV from -40 to 85 C. Balanced, it reads -0.53 mV at typical and
@@ -109,7 +134,7 @@ Ports
    * - out
      - output
    * - ibias
-     - bias line, fed by a 10 uA sink
+     - bias line, fed by a 50 uA sink
    * - d1, v1
      - mirror input and output, where the trim DAC's trim_a and trim_b connect
 

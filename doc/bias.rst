@@ -22,7 +22,7 @@ The start-up branch is a weak inverter (xms1, xms2) on the core's NMOS gate. It 
              vn ── m3 (diode)         ├─ m9 (diode)  ├─ m10 (10/12 of m9)
              │                        └─ r2          └─ m11 (diode)
              ├─ m4 (cascoded) ── vp                      │
-             ├─ ibias sink, 4x m3                        ibias_dac sink, 7/5 m11
+             ├─ ibias sink, 20x m3                       ibias_dac sink, 7/5 m11
              └─ start-up: inverter on vn drives xms3 from vp to vn
 
 Ports
@@ -32,38 +32,38 @@ Ports
 Port       Direction Function
 ========== ========= =========================================================
 vdd, vss   supply    1.08 to 1.32 V
-ibias      sink      10 uA at typical from the amplifier's PMOS bias diode
+ibias      sink      50 uA at typical from the amplifier's PMOS bias diode
 ibias_dac  sink      2 uA at typical from the trim DAC's PMOS reference diode
 ========== ========= =========================================================
 
 Results
 -------
 
-The figures below come from the schematic, in the CI run of signoff/buffer.toml. The testbench bias_tc loads the outputs with the two PMOS diodes (w=8u l=2u and w=20u l=10u), mirrors ibias into a replica input pair (w=80u l=1u ng=8, 0.75 ibias a side) and takes gm1 from the AC drain current of one side. The tracking figures give the change of ibias_dac/gm1 from its 27 C value in percent, with the corner's models and supply.
+The figures below come from the schematic, in the CI run of signoff/buffer.toml. The testbench bias_tc loads ibias with every device of the amplifier's bias line (the diode w=40u l=2u ng=10, the tail, mp2 and ccb) and ibias_dac with the DAC's reference diode (w=20u l=10u), feeds a replica input pair (w=80u l=1u ng=8) from the tail, half the tail a side, and takes gm1 from the AC drain current of one side. The tracking figures give the change of ibias_dac/gm1 from its 27 C value in percent, with the corner's models and supply.
 
 ================== ============ ============= ============
 Figure             tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 ================== ============ ============= ============
-ibias_ua           10.12        6.88          13.82
+ibias_ua           50.62        34.41         69.12
 ibias_dac_ua       2.020        1.972         2.074
-gm1_us             175.2        157.9         193.7
+gm1_us             176.9        159.4         195.6
 generator_ua       15.7         10.2          21.9
 startup_branch_ua  0.26         0.10          0.45
-dac_over_gm1_mv    11.53        12.58         10.60
-dac_track_m40_pct  -0.44        -0.68         -0.74
-dac_track_85_pct   +0.30        -0.19         +1.02
+dac_over_gm1_mv    11.42        12.46         10.49
+dac_track_m40_pct  -0.50        -0.73         -0.82
+dac_track_85_pct   +0.35        -0.16         +1.09
 ================== ============ ============= ============
 
 The operating-point runs at other supplies that were made with the earlier 11/12 mix have not been repeated for the present one. The value of the ratio moves by about 9% between process corners, which the trim absorbs at calibration.
 
-The testbench startup ramps vdd from zero through 1 ohm in ramp_us, with every node starting at zero (uic), and gives the time from the end of the ramp until both output currents stay within 1% of their values 60 us later. A run that ends with either current near zero reads 1000 us.
+The testbench startup loads ibias with the same bias-line devices, ramps vdd from zero through 1 ohm in ramp_us, with every node starting at zero (uic), and gives the time from the end of the ramp until both output currents stay within 1% of their values 60 us later. A run that ends with either current near zero reads 1000 us.
 
 ============= =============== ==============
 Corner        ramp_us = 0.1   ramp_us = 100
 ============= =============== ==============
-tt_1p20V_27C  0.69 us         0 us
-ss_1p08V_m40C 1.44 us         0 us
-ff_1p32V_85C  0.50 us         0 us
+tt_1p20V_27C  0.71 us         0 us
+ss_1p08V_m40C 1.96 us         0 us
+ff_1p32V_85C  0.52 us         0 us
 ============= =============== ==============
 
 With xms3 scaled to nothing, the core stays at 0.0004 uA at ss_1p08V_m40C for both ramps, so the start-up branch is what starts the core there. At ff_1p32V_85C leakage alone starts it.

@@ -256,63 +256,64 @@ signoff/buffer.toml noise --corner tt_1p20V_27C --at vref=0.3 --at cload=1p,50p 
 Bias-line compensation
 ----------------------
 
-The bias-line capacitor ccb is sized together with cc1 at equal worst phase margin (recorded run
-ccb_worth in doc/runs/ccb_worth.txt, on the schematic of every block, worst over the loads 1 to
-50 pF and both extreme levels). The table compares the design with the amplifier without ccb, cc1
-resized to the same margin.
+The bias line is fed with 50 uA and mp2 runs at 1.2 times it, so the line is a fast current buffer
+for ccb: its pole is 3.5 to 4.7 times the loop's crossover on the extracted core at every corner
+and crossing (row bias_line_pole). ccb is 14 um, the largest side that keeps that ratio above 3.
+The table compares the design with the amplifier without ccb, cc1 resized to the same worst phase
+margin (make ccb_worth, doc/runs/ccb_worth.txt, on the schematic of every block, worst over the
+loads 1 to 50 pF and both extreme levels; phase margin and bandwidth worst at each corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - ccb 20 um, cc1 44 um
-     - no ccb, cc1 44.5 um
+     - ccb 14 um, cc1 46 um
+     - no ccb, cc1 46 um
+     - ccb buys
    * - Total compensation capacitance
      - tt_1p20V_27C
-     - 4.87 pF (3236 um2)
-     - 4.33 pF (2880 um2)
+     - 4.83 pF (3212 um2)
+     - 4.54 pF (3016 um2)
+     - -0.30 pF (-6.5%)
    * - Worst phase margin
-     - ss_1p08V_m40C
-     - 63.79 deg
-     - 64.53 deg
+     - ff_1p32V_85C
+     - 58.34 deg
+     - 58.93 deg
+     - -0.6 deg
    * - Least gain margin
      - ff_1p32V_85C
-     - 14.06 dB
-     - 11.70 dB
+     - 12.76 dB
+     - 12.07 dB
+     - +0.69 dB
    * - UGB into 50 pF
-     - tt_1p20V_27C
-     - 7.48 MHz
-     - 8.63 MHz
-   * - UGB into 50 pF
-     - ss_1p08V_m40C
-     - 6.21 MHz
-     - 7.03 MHz
-   * - UGB into 50 pF
-     - ff_1p32V_85C
-     - 9.00 MHz
-     - 10.63 MHz
+     - tt / ss / ff
+     - 7.96 / 6.56 / 9.73 MHz
+     - 8.10 / 6.65 / 9.94 MHz
+     - -1.7 / -1.3 / -2.1%
    * - PSRR at 1 kHz, worst
      - tt / ss / ff
-     - 93.23 / 87.85 / 89.19 dB
-     - 93.23 / 87.85 / 89.19 dB
+     - 88.75 / 89.22 / 86.03 dB
+     - 88.75 / 89.22 / 86.03 dB
+     - none
    * - PSRR at 10 kHz, worst
      - tt / ss / ff
-     - 85.35 / 83.30 / 85.06 dB
-     - 85.36 / 83.39 / 85.06 dB
+     - 84.18 / 83.53 / 83.57 dB
+     - 84.18 / 83.55 / 83.57 dB
+     - within 0.02 dB
    * - PSRR at 100 kHz, worst
      - tt / ss / ff
-     - 65.89 / 65.10 / 66.94 dB
-     - 66.00 / 65.32 / 67.02 dB
+     - 65.89 / 64.90 / 67.03 dB
+     - 65.90 / 64.92 / 67.04 dB
+     - within 0.02 dB
 
-In this amplifier ccb does not buy bandwidth or capacitance at equal margin. ccb feeds the output
-back into v2 through mp2, where it acts on the inner loop, while the UGB is set by cc1 on v1, so
-every picofarad of ccb saves less than its own value of cc1. What it buys is gain margin: it damps
-the resonance at light loads that runs from out through cc1, cc2 and stage 3 back to out, and the
-least gain margin is 2.4 dB higher with it. The sizes were chosen as the best of eight pairs at
-equal margin. Against the first sizes (ccb and cc1 both 40 um), they give 7% more UGB with 22%
-less compensation capacitance. Supply rejection is alike with and without ccb, within 0.3 dB at
-every frequency.
+ccb buys 0.7 dB of gain margin and nothing else: it costs 1 to 2% of bandwidth and 6.5% of
+capacitance, and leaves supply rejection where it was. The bias-line compensation paper reports
+42% more bandwidth and 40% less capacitance (its Table III). Here the margin at 50 pF is set by
+the output pole close to the crossover, which a current buffer across stage 3 cannot move, and
+three attempts at the paper's gain are recorded in doc/design_failures.rst (make ccb_worth and
+make blc_attempts). Larger ccb buys more gain margin (2.6 dB at 28 um) but takes the line's pole
+below three times the crossover.
 
 Real-number model
 -----------------

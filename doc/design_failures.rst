@@ -44,6 +44,55 @@ Phase margin taken at the first crossing only
    every crossing at 200 points a decade, and gives no figure when the loop never crosses.
    tests/test_loop_gain.py holds it to a loop with a resonance of known margin.
 
+Bias line at the unity-gain frequency
+   ccb drove the diode-connected bias line (mbias 8 um at 10 uA, mp2 at six times it), whose
+   pole sat at 6.5 MHz at ss_1p08V_m40C and 7.8 MHz at ff_1p32V_85C, at the unity-gain
+   frequency itself (signoff sim of the bias_line bench at the three corners on the schematic
+   of commit 505082e, ratio 0.88 to 1.06). ccb then acted as
+   capacitance on a slow node. The diode now carries 50 uA (mbias 40 um, the generator's sink 20
+   times its core device) with mp2 at 1.2 times it, every device on the line at 2 um, and ccb
+   went from 20 to 14 um, the largest that keeps the pole above three times the crossover. The
+   pole is 3.5 to 4.7 times the crossover on the extracted core (row bias_line_pole). The
+   quiescent current rises by about 40 uA at typical.
+
+Line pole read with the loop through ccb
+   The first bias_line bench drove a current into the line with out free, so the loop from the
+   line through mp2, stage 3 and ccb back to the line shaped the impedance, and in some variants
+   of the study below a fast node read a pole near the crossover. The bench now superposes a second run with the
+   current into out so that out stays still, which opens that loop and leaves the line as the
+   current buffer sees it.
+
+No bandwidth from ccb on a fast line
+   The aim was the bias-line compensation paper's gain at equal margin, at least 20% more UGB or
+   25% less compensation capacitance with PSRR at 100 kHz no worse. Three attempts on the
+   schematic, each against cc1 alone at 46 um (worst phase margin 58.9 deg, least UGB 6.65 MHz,
+   least gain margin 12.1 dB, 4.54 pF at typical).
+
+   1. The designed line (50 uA diode, ratio 1.2) with ccb from 8 to 28 um and cc1 searched for
+      equal worst margin (make ccb_worth, doc/runs/ccb_worth.txt). At 14 um ccb costs 1.3% of
+      UGB and 6.5% of capacitance and buys 0.7 dB of gain margin. Larger ccb buys more gain
+      margin (2.6 dB at 28 um) at more cost, and from 20 um the line's pole drops below three
+      times the crossover.
+   2. A cascode current buffer, ccb on the source of an NMOS cascode under a 40 uA diode, so
+      that ccb leaves the gate line, with cc2 made smaller for phase margin and ccb larger for
+      gain margin (make blc_attempts, doc/runs/blc_attempts.txt; the cascode's gate was held by
+      an ideal source in this study). No point reached the target margin with 10 dB of gain
+      margin. The best, cc1 42, cc2 24 and ccb 20 um, gave 54.5 deg and 10.3 dB with 7.79 MHz.
+   3. The designed line with cc2 made smaller and cc1 with it (same run). cc1 44, cc2 24 and
+      ccb 14 um reached 59.6 deg with 13% more UGB and 10% less capacitance, but only 9.5 dB of
+      gain margin at ff_1p32V_85C with 50 pF.
+
+   The margin at 50 pF is set by the output pole, gm of mp3 and mnf over the load, close to the
+   crossover. A current buffer across stage 3 splits the v2 pole from it but cannot move it, so
+   ccb trades phase margin for gain margin here and the aim stays unmet. The design keeps ccb at
+   14 um for its gain margin and its PSRR, and the datasheet says what it buys.
+
+Planted faults on old lines
+   After the resize, tests/faults/ccb_on_vdd.patch and bias_mirror_width.patch no longer applied,
+   since their context held the old xccb and xmo lines, and the core's fault check reported an
+   error. Both were rebuilt on the new lines and are caught again (LVS for the first, the ugb
+   row for the second).
+
 Trim DAC
 --------
 

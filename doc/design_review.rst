@@ -4,7 +4,7 @@ Design review
 The table keeps the failing cases found in the plan before design work (R1 to R10), in a
 second reading of the plan (S1 to S3), in the review of the first cut on the schematic (L1 to
 L6), in the review of the signed-off drawn core (D1 to D8) and in the reading of the plan for
-the verification budget, the bias line and power-down (N5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+the verification budget, the bias line and power-down (N3 to N5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
 name refers to signoff/buffer.toml or the locked limits it includes, unless it names
 signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
@@ -242,8 +242,14 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
    * - D6
      - The bias-line capacitor works through a slow current buffer, whose pole lies at the UGB.
      - costs the technique
-     - Open. The bias line is the next piece of work.
-     - make ccb_worth (doc/runs/ccb_worth.txt, before any change here).
+     - The diode carries 50 uA with mp2 at 1.2 times it (was 10 uA and six times), one length
+       and one generator leg, and ccb is 14 um, the largest that keeps the line's pole above
+       three times the crossover. At equal margin ccb now buys 0.7 dB of gain margin for 1.3%
+       of UGB and 6.5% of capacitance. The paper's bandwidth gain was not reached in three
+       attempts, recorded in the design failures.
+     - Row bias_line_pole (bias_line bench, at least 3, three corners and the crossings, 1 and
+       50 pF); make ccb_worth at the three corners (doc/runs/ccb_worth.txt); make blc_attempts
+       (doc/runs/blc_attempts.txt).
    * - D7
      - The layout script drew the amplifier in one function of 166 lines.
      - cosmetic
@@ -257,6 +263,26 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        and rst_n carry a 5 fF wire load, since the bridges load them with nothing.
      - make top_spread (doc/runs/top_spread.txt): 30 samples at each corner and level, every
        sample printing its figures.
+   * - N3
+     - Short devices on a faster bias line would cost the held code, the DC gain and the gain
+       margin.
+     - blocks the held rows, dc_gain and gain_margin
+     - The line is made fast by the diode's current and a lower ratio alone. mbias, the tail and
+       mp2 stay at 2 um on the one generator leg, and ccb and cc1 are sized with at least 10 dB
+       of gain margin.
+     - Row dc_gain at ff_1p32V_85C with vref 0.25 V; row gain_margin at 1 and 5 pF at ff and at
+       the crossings (signoff/crossings.toml); make held_spread (doc/runs/held_spread.txt);
+       benches/stage2_balance.spice in make ccb_worth, which prints I(mp2)/I(mn2), the mirror
+       ratio mp2 over mbias and v1 less d1 at -40, 27 and 85 C.
+   * - N4
+     - Power-down would be built around a bias line that this work then replaces.
+     - work redone
+     - The bias line is settled before power-down. It keeps its node and port (ibias) and adds
+       no line or port, so the model bench's copies by name and its sums of the line's
+       conductance and capacitance follow unchanged.
+     - The model bench at the three corners (doc/runs/model_corners.txt); the stand-ins of
+       bias_tc and startup carry every device on the line (the diode, the tail, mp2 and ccb).
+       The P1 list and the power-down benches belong to the power-down work.
    * - N5
      - A top run of 60 s would leave no CPU for power-down and the drawn bias generator.
      - blocks landing

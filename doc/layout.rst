@@ -19,8 +19,8 @@ row is set by the two rows of mnf. The three MIMs sit in one row above the ampli
 plates (TopMetal1) go to v1 and to the bias line, and their bottom plates (Metal5) to c1, c2 and
 out, so the amplifier's wiring stays on Metal1 to Metal4 under and beside them. Metal4 trunks
 over the NMOS row carry v1, v2, d3 and out, and Metal4 tracks above the PMOS row take out, ibias,
-v1, c2 and c1 to the capacitors. rc and r2 stand beside mnf, under mp3, and their upper ends
-rise in Metal3 over mp3 to the c1 and c2 tracks.
+v1, c2 and c1 to the capacitors. rc and r2 stand beside mnf, under mp2 and mp3d, and their upper
+ends rise in Metal3 over those devices to the c1 and c2 tracks.
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +32,13 @@ rise in Metal3 over mp3 to the c1 and c2 tracks.
        1.5 um), mn3 (2 fingers), mnf (two rows of 20 fingers of 8 um by 1.5 um, gates joined
        between the rows, sources on the outer ptap bars), rc, r2
    * - PMOS
-     - input pair in its own NWell and ntap ring, mtail, mbias, mp2 (8 fingers), mp3d (6 fingers
-       of 4 um by 0.5 um), mp3 (34 fingers)
+     - input pair in its own NWell and ntap ring, mtail, mbias (10 fingers of 4 um by 2 um),
+       mp2 (8 fingers), mp3d (6 fingers of 4 um by 0.5 um), mp3 (34 fingers)
 
-The core measures 119.6 um by 129.1 um (15,440 um²). These are the bounding box of
+The core measures 134.1 um by 131.1 um (17,583 um²). These are the bounding box of
 build/gds/core.gds as scripts/plot_layout.py prints it, and the same area is the figure
-core.area_um2 of ``signoff run signoff/core.toml``. The DAC array, with the input pins at the
-left edge, sets the width.
+core.area_um2 of ``signoff run signoff/core.toml``. The PMOS row, with the ten fingers of mbias,
+sets the width.
 
 Matching
 --------
@@ -108,11 +108,10 @@ following.
    * - LVS
      - 111 devices and 14 ports match
    * - extracted wiring capacitance
-     - 759.3 fF (extracted layout, capacitance only)
+     - 777 fF (extracted layout, capacitance only)
    * - core_phase_margin
-     - 57.5 deg at ff_1p32V_85C, 50 pF, vref 0.25 V, the lowest of 12 cases over the three
-       corners (extracted layout). ``signoff sim signoff/core.toml loop_gain --schematic``
-       gives 57.9 deg there on the schematic.
+     - 58.0 deg at ff_1p32V_85C, 50 pF, vref 0.25 V, the lowest of 12 cases over the three
+       corners (extracted layout). make ccb_worth gives 58.3 deg there on the schematic.
    * - planted faults
      - ccb_plates_swapped and ccb_on_vdd both caught by LVS
    * - LU.b (check_rules.py)

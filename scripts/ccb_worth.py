@@ -20,7 +20,7 @@ CORNERS = {
 LEVELS = ["0.25", "0.35"]
 LOADS = ["1p", "5p", "20p", "50p"]
 PSRR_LOADS = ["1p", "50p"]
-CCB_SIDES = [0, 10, 20, 30, 40, 50, 60, 80]
+CCB_SIDES = [0, 8, 14, 20, 28]
 GRID = 0.5
 SOURCE = "schematics of every block, the core not extracted, from copies of circuits under build/ccb_worth/variants"
 
@@ -103,7 +103,7 @@ def write_config():
         listed = ", ".join(f'"{folder}/circuits/{file}.spice"' for file in files)
         cell_text.append(f'\n[[cell]]\nname = "{cell}"\nschematic = [{listed}]')
     bench_text = [f'\n[[bench]]\nname = "{bench}"\ndeck = "{folder}/benches/{bench}.spice"'
-                  for bench in ("loop_gain", "open_loop", "psrr")]
+                  for bench in ("loop_gain", "open_loop", "psrr", "bias_line", "stage2_balance")]
     path = WORK / "ccb_worth.toml"
     path.write_text(CONFIG.format(corners="\n".join(corners), cells="\n".join(cell_text),
                                   benches="\n".join(bench_text)))
@@ -132,7 +132,7 @@ def write_variant(cc1, ccb):
     amplifier.write_text(text)
 
     (folder / "benches").mkdir()
-    for bench in ("loop_gain", "open_loop"):
+    for bench in ("loop_gain", "open_loop", "bias_line", "stage2_balance"):
         shutil.copy(ROOT / f"benches/{bench}.spice", folder / f"benches/{bench}.spice")
     psrr = (ROOT / "benches/psrr.spice").read_text()
     line = "meas ac psrr_1k_db find rejection at=1e3\n"
@@ -244,6 +244,8 @@ class Study:
         open_loop = simulate(self.config, name, "open_loop", LEVELS, ["50p"], ["ugb_mhz", "dc_gain_db"])
         psrr = simulate(self.config, name, "psrr", LEVELS, PSRR_LOADS,
                         ["psrr_1k_db", "psrr_10k_db", "psrr_100k_db"])
+        line = simulate(self.config, name, "bias_line", LEVELS, PSRR_LOADS,
+                        ["line_pole_mhz", "line_pole_over_ugb"]) if ccb else None
         rows = {}
         for corner, setting in CORNERS.items():
             rows[corner] = {
@@ -254,6 +256,7 @@ class Study:
                 "psrr_1k": worst(psrr, "psrr_1k_db", corner),
                 "psrr_10k": worst(psrr, "psrr_10k_db", corner),
                 "psrr_100k": worst(psrr, "psrr_100k_db", corner),
+                "line": worst(line, "line_pole_over_ugb", corner) if line else math.nan,
                 "total": sum(capacitance_pf(side, setting["cap"]) for side in (cc1, self.cc2, ccb)),
             }
         self.measured[(cc1, ccb)] = rows
@@ -262,15 +265,16 @@ class Study:
 
 def table(study, pairs, labels, out):
     log("| Variant | cc1 | ccb | Area cc1+cc2+ccb | Corner | Total C | Worst PM | Worst GM | UGB 50 pF "
-        "| DC gain | PSRR 1k | PSRR 10k | PSRR 100k |", out)
-    log("|---|---|---|---|---|---|---|---|---|---|---|---|---|", out)
+        "| DC gain | PSRR 1k | PSRR 10k | PSRR 100k | Line pole over UGB |", out)
+    log("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|", out)
     for pair, label in zip(pairs, labels):
         cc1, ccb = pair
         area = cc1 * cc1 + study.cc2 * study.cc2 + ccb * ccb
         for corner, row in study.measured[pair].items():
             log(f"| {label} | {cc1:g} um | {ccb:g} um | {area:.0f} um2 | {corner} | {row['total']:.3f} pF "
                 f"| {row['pm']:.2f} deg | {row['gm']:.2f} dB | {row['ugb']:.3f} MHz | {row['gain']:.2f} dB "
-                f"| {row['psrr_1k']:.2f} dB | {row['psrr_10k']:.2f} dB | {row['psrr_100k']:.2f} dB |", out)
+                f"| {row['psrr_1k']:.2f} dB | {row['psrr_10k']:.2f} dB | {row['psrr_100k']:.2f} dB "
+            f"| {'no line load' if math.isnan(row['line']) else format(row['line'], '.2f')} |", out)
 
 
 def main():
@@ -325,27 +329,49 @@ def main():
             table(study, pairs, labels, out)
 
             log("", out)
-            log("| ccb | cc1 | Worst PM | Least GM | Least UGB | Total C at tt | UGB against no ccb "
-                "| C against no ccb | UGB against designed | C against designed |", out)
-            log("|---|---|---|---|---|---|---|---|---|---|", out)
+            log("| ccb | cc1 | Worst PM | Least GM | Least UGB | Total C at tt | Least PSRR 100k "
+                "| Least line pole over UGB | UGB against no ccb | C against no ccb | GM against no ccb "
+                "| PSRR 100k against no ccb | UGB against designed | C against designed |", out)
+            log("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|", out)
             summary = {}
             for pair in pairs:
                 rows = study.measured[pair].values()
                 summary[pair] = (min(row["pm"] for row in rows), min(row["gm"] for row in rows),
-                                 min(row["ugb"] for row in rows), study.measured[pair]["tt_1p20V_27C"]["total"])
-            references = [next((pair for pair in pairs if pair[1] == 0), None),
-                          next((pair for pair in pairs if pair == designed), None)]
+                                 min(row["ugb"] for row in rows), study.measured[pair]["tt_1p20V_27C"]["total"],
+                                 min(row["psrr_100k"] for row in rows), min(row["line"] for row in rows))
+            reference = next((pair for pair in pairs if pair[1] == 0), None)
             for pair in pairs:
-                pm, gm, ugb, total = summary[pair]
+                pm, gm, ugb, total, psrr, line = summary[pair]
                 versus = []
-                for reference in references:
-                    if reference is None:
-                        versus += ["not run", "not run"]
-                    else:
-                        versus += [f"{100 * (ugb / summary[reference][2] - 1):+.1f} %",
-                                   f"{100 * (total / summary[reference][3] - 1):+.1f} %"]
+                if reference is None:
+                    versus += ["not run"] * 4
+                else:
+                    base = summary[reference]
+                    versus += [f"{100 * (ugb / base[2] - 1):+.1f} %", f"{100 * (total / base[3] - 1):+.1f} %",
+                               f"{gm - base[1]:+.2f} dB", f"{psrr - base[4]:+.2f} dB"]
+                if designed in summary:
+                    versus += [f"{100 * (ugb / summary[designed][2] - 1):+.1f} %",
+                               f"{100 * (total / summary[designed][3] - 1):+.1f} %"]
+                else:
+                    versus += ["not run", "not run"]
+                line_text = "no line load" if math.isnan(line) else f"{line:.2f}"
                 log(f"| {pair[1]:g} um | {pair[0]:g} um | {pm:.2f} deg | {gm:.2f} dB | {ugb:.3f} MHz "
-                    f"| {total:.3f} pF | " + " | ".join(versus) + " |", out)
+                    f"| {total:.3f} pF | {psrr:.2f} dB | {line_text} | " + " | ".join(versus) + " |", out)
+
+            log("", out)
+            log("stage 2 of the designed core in hold, middle code, operating points at -40, 27 and 85 C "
+                "(benches/stage2_balance.spice)", out)
+            balance = simulate(study.config, variant_name(*designed), "stage2_balance", LEVELS, ["50p"],
+                               ["ratio_m40", "ratio_27", "ratio_85", "mirror_m40", "mirror_27", "mirror_85",
+                                "skew_m40_mv", "skew_27_mv", "skew_85_mv"])
+            log("| Corner | vref | mp2/mn2 at -40, 27, 85 C | mp2/diode at -40, 27, 85 C "
+                "| v1 - d1 at -40, 27, 85 C |", out)
+            log("|---|---|---|---|---|", out)
+            for (corner, _, level), values in sorted(balance.items()):
+                log(f"| {corner} | {level} V | {values['ratio_m40']:.4f}, {values['ratio_27']:.4f}, "
+                    f"{values['ratio_85']:.4f} | {values['mirror_m40']:.4f}, {values['mirror_27']:.4f}, "
+                    f"{values['mirror_85']:.4f} | {values['skew_m40_mv']:.2f}, {values['skew_27_mv']:.2f}, "
+                    f"{values['skew_85_mv']:.2f} mV |", out)
 
             kept = [pair for pair in pairs if pair[1] > 0]
             if kept:

@@ -5,7 +5,7 @@ import klayout.db as db
 
 # device sizes: total w, l, ng (um), as in circuits/amplifier.spice and circuits/trim_dac.spice
 SIZES = {
-    "mbias": (8, 2, 2),
+    "mbias": (40, 2, 10),
     "mtail": (12, 2, 3),
     "min": (80, 1, 8),
     "md1": (12, 1.5, 2),
@@ -21,7 +21,7 @@ SIZES = {
 }
 RC = (1, 2)
 R2 = (1, 14)
-MIMS = {"ccb": 20, "cc2": 30, "cc1": 44}
+MIMS = {"ccb": 14, "cc2": 30, "cc1": 46}
 REF_UNITS = 46
 DAC_COLUMNS = 5
 
@@ -486,7 +486,7 @@ def draw_bias_line(x, y, pair):
     mtail = pmos_device("mtail", x, y)
     mbias = pmos_device("mbias", mtail.right + 1.5, y)
     mtail.bus(range(1, mtail.fingers + 1, 2), y + 1.5, 0.6, extend=(mtail.strip(1) - pair.strip(pair.fingers), 0))
-    mbias.bus([1], y + 2.5, 0.5)
+    mbias.bus(range(1, mbias.fingers, 2), y + 2.5, 0.5)
     tie_diode(mbias)
     return mtail, mbias
 

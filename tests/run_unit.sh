@@ -5,6 +5,7 @@ cd "$(dirname "$0")/.."
 
 status=0
 python3 tests/test_loop_gain.py || status=1
+python3 tests/test_bias_line.py || status=1
 python3 tests/test_trim_dac.py || status=1
 python3 tests/test_check_rules.py || status=1
 python3 tests/test_model.py || status=1
