@@ -117,24 +117,24 @@ greatest are over the 30 mismatch samples at each level.
      - Typical
      - Greatest
    * - tt_1p20V_27C
-     - 302 uA
-     - 340 to 355 uA
-     - 391 uA
+     - 337 uA
+     - 381 to 396 uA
+     - 441 uA
    * - ss_1p08V_m40C
-     - 182 uA
-     - 215 to 227 uA
-     - 258 uA
+     - 204 uA
+     - 243 to 255 uA
+     - 294 uA
    * - ff_1p32V_85C
-     - 444 uA
-     - 486 to 504 uA
-     - 545 uA
+     - 493 uA
+     - 541 to 559 uA
+     - 610 uA
 
 
 Results
 -------
 
 The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
-sign-off runs of .ci/run on a clean clone at commit 3895953, the run that the README's table
+sign-off runs of .ci/run on a clean clone at commit d633165, the run that the README's table
 comes from. It names each figure's configuration and source. Typical is the
 nominal run at the corner, or the mean of the samples where a row has only samples. In the
 buffer's configuration the core (amplifier, trim DAC and capacitors) is the drawn layout
@@ -159,7 +159,7 @@ Open-loop gain and phase into 50 pF at vref 0.3 V, three corners (bench open_loo
 
 Phase margin in unity gain against load from 1 to 100 pF, three corners and three levels
 (bench loop_gain). The specification's range ends at 50 pF. Beyond it the margin falls to about
-44 degrees at 100 pF at ff_1p32V_85C, since the output stage draws less current than before.
+43 degrees at 100 pF at ff_1p32V_85C.
 
 .. image:: plots/psrr.png
 
@@ -177,7 +177,7 @@ offset_untrimmed and offset_trimmed).
 
 .. image:: plots/core_layout.png
 
-The drawn core, 119.6 um by 129.1 um (15,440 um2).
+The drawn core, 134.1 um by 131.1 um (17,583 um2).
 
 Output noise
 ------------
@@ -187,9 +187,8 @@ comparator idle, so its output noise is that of a small-signal noise analysis (b
 The bench holds the middle code with the half-step cell dumped, drives vref through the 20 kohm
 and 10 pF source and takes the noise at out. The figures include the thermal noise of the source
 resistance (18.2 nV/rtHz at 27 C). The table gives the larger of the two values at vref 0.25 and
-0.35 V, which differ by 2.3% at most (1 MHz at ss_1p08V_m40C). They come from three runs of
-``signoff sim signoff/buffer.toml noise --corner CORNER --at cload=1p,50p --at vref=0.25,0.35
---samples 0 -j 2``, one for each corner, at commit 058c38a. The core in these runs is Magic's
+0.35 V, which differ by 2.3% at most (1 MHz at ss_1p08V_m40C). They come from the noise bench's
+runs in the buffer's sign-off run of .ci/run at commit d633165. The core in these runs is Magic's
 extraction of its layout, capacitance only, with the fingers of each device joined (make
 extracted), and the other blocks are schematics.
 
@@ -206,38 +205,38 @@ extracted), and the other blocks are schematics.
      - 1 pF
      - 182.1
      - 32.4
-     - 26.2
-     - 93.1
+     - 26.0
+     - 84.9
    * - tt_1p20V_27C
      - 50 pF
      - 182.1
      - 32.4
-     - 26.4
-     - 106.5
+     - 26.2
+     - 97.7
    * - ss_1p08V_m40C
      - 1 pF
+     - 167.8
+     - 30.4
+     - 24.9
+     - 78.5
+   * - ss_1p08V_m40C
+     - 50 pF
      - 167.8
      - 30.4
      - 25.1
-     - 83.6
-   * - ss_1p08V_m40C
-     - 50 pF
-     - 167.8
-     - 30.4
-     - 25.3
-     - 95.4
+     - 90.7
    * - ff_1p32V_85C
      - 1 pF
      - 188.9
      - 34.0
-     - 27.1
-     - 101.2
+     - 26.9
+     - 89.8
    * - ff_1p32V_85C
      - 50 pF
      - 188.9
      - 34.0
-     - 27.3
-     - 115.7
+     - 27.1
+     - 102.5
 
 At 1 kHz the noise is almost wholly the flicker noise of the input pair and the stage-1 mirror.
 At 100 kHz (shares at tt_1p20V_27C) the source resistance, the thermal noise of the same devices

@@ -289,4 +289,5 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - Top held to 45 s of CPU at ss_1p08V_m40C and CI to 90 CPU-minutes on 8 cores, with a
        wake-length transient priced before power-down starts.
      - make cputime; the README's record of CI's wall and CPU time and of a 15 us transient of
-       the whole buffer.
+       the whole buffer. After the bias-line work: 29.4 s a top run, CI 12 min 53 s and 71
+       CPU-minutes on 8 cores.
