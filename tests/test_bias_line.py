@@ -4,29 +4,18 @@
 import math
 import pathlib
 import re
-import subprocess
 import sys
-import tempfile
 
+import bench_control
 from tally import Tally
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 EXPECTED_MHZ = 1 / (2 * math.pi * 10e3 * 1.5e-12) / 1e6
 
 
-def control_section():
-    text = (ROOT / "benches/bias_line.spice").read_text()
-    return re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)[0]
-
-
 def run(circuit):
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder, "deck.spice")
-        deck.write_text(circuit + "\n" + control_section() + ".end\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                              env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": folder})
-    values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
-    return {key: float(value) for key, value in values.items() if re.match(r"^[-+\d.eE]+$", value)}, done.stdout + done.stderr
+    values, log = bench_control.run(circuit, "bias_line")
+    return {key: float(value) for key, value in values.items() if re.match(r"^[-+\d.eE]+$", value)}, log
 
 
 def main():

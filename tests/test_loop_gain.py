@@ -3,29 +3,16 @@
 
 import math
 import pathlib
-import re
-import subprocess
 import sys
-import tempfile
 
+import bench_control
 from tally import Tally
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def control_section():
-    text = (ROOT / "benches/loop_gain.spice").read_text()
-    return re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)[0]
-
-
 def run(circuit):
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder, "deck.spice")
-        deck.write_text(circuit + "\n" + control_section() + ".end\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                              env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": folder})
-    values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
-    return values, done.stdout + done.stderr
+    return bench_control.run(circuit, "loop_gain")
 
 
 def margin(gain, pole1, pole2):
