@@ -1,5 +1,5 @@
 bias temperature tracking
-xdut vdd vss ibias ibias_dac bias
+xdut vdd vss ibias ibias_dac vss vdd bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 

@@ -21,7 +21,7 @@ xc_out inp 0 cap_cmim w={sqrt(cload/1.5e-3)} l={sqrt(cload/1.5e-3)}
 vclk clk 0 pulse(0 {vdd} 1u 100p 100p 1u 5u)
 xstrobe strobe clk vdd 0 sg13g2_buf_1
 
-xdut vdd_comp 0 strobe inp inn decision comparator
+xdut vdd_comp 0 strobe inp inn decision 0 comparator
 xload sampled decision vdd 0 sg13g2_buf_1
 
 .control

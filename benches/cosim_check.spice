@@ -13,11 +13,14 @@ xrst rst_n rst_source vdd vss sg13g2_buf_1
 vdecision decision_source 0 pwl(0 0 25.5u 0 25.502u {vdd} 41.5u {vdd} 41.502u 0 57.5u 0 57.502u {vdd})
 xdecision decision decision_source vdd vss sg13g2_buf_1
 
+* pd held low
+vpd pd 0 0
+
 * logic in icarus
-ain [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
+ain [clk rst_n decision pd] [clk_d rst_n_d decision_d pd_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-alogic [clk_d rst_n_d decision_d]
+alogic [clk_d rst_n_d decision_d pd_d]
 + [code5_d code4_d code3_d code2_d code1_d code0_d half_d fb_on_d ref_on_d strobe_d done_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/sar_logic.vvp"]
 

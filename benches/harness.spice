@@ -7,17 +7,17 @@ cpin vref vss 10p
 cl out vss 50p
 
 * buffer
-xbuffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision buffer
+xbuffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision pd buffer
 
 * logic in icarus
 * the bridges load clk and rst_n with nothing, so the wire to the logic is drawn in; a node
 * that only a kit cell's output touches stopped some runs at their first timepoints
 xcw_clk clk vss cparasitic c=5f
 xcw_rst rst_n vss cparasitic c=5f
-ain [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
+ain [clk rst_n decision pd] [clk_d rst_n_d decision_d pd_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-alogic [clk_d rst_n_d decision_d]
+alogic [clk_d rst_n_d decision_d pd_d]
 + [code5_d code4_d code3_d code2_d code1_d code0_d half_d fb_on_d ref_on_d strobe_d done_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/cosim/sar_logic.vvp"]
 

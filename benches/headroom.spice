@@ -16,8 +16,8 @@ cpin vref vss 10p
 
 * the core's two blocks at the middle code, instantiated apart because the extracted core
 * renumbers its devices and the probe below needs mnf by name
-xbias vdd vss ibias ibias_dac bias
-xamp vdd vss vref inn out ibias trim_a trim_b amplifier
+xbias vdd vss ibias ibias_dac vss vdd bias
+xamp vdd vss vref inn out ibias trim_a trim_b vss vdd amplifier
 xdac vdd vss ibias_dac hi lo lo lo lo lo hi trim_a trim_b trim_dac
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo

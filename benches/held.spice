@@ -14,8 +14,8 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * follower, code bits driven as the logic would, all low or all high
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac bits bits bits bits bits bits lo core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac bits bits bits bits bits bits lo vss vdd core
 vbits bits 0 0
 xsfb vss hi out inn cal_switch
 xsref vss lo vref inn cal_switch

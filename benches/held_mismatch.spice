@@ -14,8 +14,8 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * follower, code bits and half-step cell driven as the logic would
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half vss vdd core
 vcode5 code5 0 0
 vcode4 code4 0 0
 vcode3 code3 0 0

@@ -280,7 +280,7 @@ xs1_dac vdd vss s1_dac hi lo lo lo lo lo hi s1_d1 s1_v1 trim_dac
 {copy(amplifier, ['xmn2', 'xmp2'], 's2')}
 {copy(amplifier, ['xmn3', 'xmp3d', 'xmp3', 'xmnf'], 's3')}
 {copy(amplifier, ['xmbias'], 'sb')}
-xsb_bias vdd vss sb_ibias sb_dac bias
+xsb_bias vdd vss sb_ibias sb_dac vss vdd bias
 
 xpart_cc1 cc1 vss cap_cmim {' '.join(amplifier['xcc1'][1][1:])}
 xpart_rc rc vss vss {' '.join(amplifier['xrc'][1])}
@@ -381,8 +381,8 @@ vfb fb_source 0 dc {{vdd}}
 rfb fb_source fb 1k
 vref_on ref_source 0 dc 0
 rref_on ref_source ref 1k
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half vss vdd core
 xsfb vss fb out inn cal_switch
 xsref vss ref vref inn cal_switch
 cl out vss 50p

@@ -17,6 +17,7 @@ module model_ugb_tb;
     logic ref_on = 1'b0;
     logic strobe = 1'b0;
     logic done = 1'b0;
+    logic pd = 1'b0;
     logic decision;
 
     buffer_model #(`BUFFER_MODEL_PARAMETERS, .LOAD(50e-12), .TIME_STEP_NS(STEP_NS)) model (.*);

@@ -10,7 +10,7 @@ vref_on ref_src 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
 xfb_buf fb_on fb_src vdd 0 sg13g2_buf_1
 xref_buf ref_on ref_src vdd 0 sg13g2_buf_1
 
-xdut vdd 0 fb_on ref_on fb_gate ref_gate nonoverlap
+xdut vdd 0 fb_on ref_on fb_gate ref_gate 0 vdd nonoverlap
 
 * switches on inn, amplifier output held near vref
 vlevel level_src 0 {level}

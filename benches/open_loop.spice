@@ -14,8 +14,8 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * core at the middle code with the half-step cell on
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi vss vdd core
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
 

@@ -15,6 +15,9 @@ xclk clk clk_source vdd vss sg13g2_buf_1
 vrst rst_source 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 xrst rst_n rst_source vdd vss sg13g2_buf_1
 
+* pd held low
+vpd pd 0 0
+
 .include harness.spice
 
 * every node starts at zero, so the bias has to start by itself

@@ -12,7 +12,7 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * normal mode at the middle code, logic held by tie cells
-xbuffer vdd vss vref out hi lo lo lo lo lo lo hi lo lo decision buffer
+xbuffer vdd vss vref out hi lo lo lo lo lo lo hi lo lo decision lo buffer
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
 cl out vss {cload}

@@ -14,8 +14,8 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * follower in hold at the middle code
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo lo core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo lo vss vdd core
 xsfb vss hi out inn cal_switch
 xsref vss lo vref inn cal_switch
 cl out vss {cload}

@@ -7,7 +7,7 @@ bias start-up from a supply ramp
 vramp src 0 pwl(0 0 1u 0 {ramp_end} {vdd})
 rsup src vdd 1
 vgnd vss 0 0
-xdut vdd vss ibias ibias_dac bias
+xdut vdd vss ibias ibias_dac vss vdd bias
 
 * amplifier and dac reference stand-ins: every device on the bias line as in
 * circuits/amplifier.spice, the diode, the tail and mp2 (drains on vss) and ccb (far plate on vss)

@@ -15,8 +15,8 @@ rsrc level vref 20k
 cpin vref vss 10p
 
 * closed: follower through s_fb
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi core
+xbias vdd vss ibias ibias_dac vss vdd bias
+xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi vss vdd core
 xsfb vss hi out inn cal_switch
 xsref vss lo vref inn cal_switch
 cl out vss {cload}
@@ -25,8 +25,8 @@ cl out vss {cload}
 vlevel_open level_open 0 pwl(0 {vref} 1u {vref} 1.001u {vref + 10u})
 rsrc_open level_open vref_open 20k
 cpin_open vref_open vss 10p
-xbias_open vdd vss ibias_open ibias_dac_open bias
-xcore_open vdd vss vref_open inn_open out_open ibias_open ibias_dac_open hi lo lo lo lo lo hi core
+xbias_open vdd vss ibias_open ibias_dac_open vss vdd bias
+xcore_open vdd vss vref_open inn_open out_open ibias_open ibias_dac_open hi lo lo lo lo lo hi vss vdd core
 xsfb_open vss lo out_open fb_open cal_switch
 xsref_open vss lo vref_open inn_open cal_switch
 rdc_open out_open inn_open 10meg

@@ -19,6 +19,9 @@ xclk clk clk_source vdd vss sg13g2_buf_1
 vrst rst_source 0 pwl(0 0 6.3u 0 6.302u {vdd})
 xrst rst_n rst_source vdd vss sg13g2_buf_1
 
+* pd held low
+vpd pd 0 0
+
 .include harness.spice
 
 .control

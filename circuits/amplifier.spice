@@ -1,4 +1,4 @@
-.subckt amplifier vdd vss inp inn out ibias d1 v1
+.subckt amplifier vdd vss inp inn out ibias d1 v1 pd pd_n
 
 * bias line
 xmbias ibias ibias vdd vdd sg13_lv_pmos w=40u l=2u ng=10
@@ -50,5 +50,22 @@ xccb ibias out cap_cmim w=14u l=14u
 * ccb makes mp2 an inverting current buffer for out. 14u is the largest side that keeps the
 * line's pole above three times the unity-gain frequency at every corner; what it buys against
 * cc1 alone at equal phase margin is in the datasheet (make ccb_worth)
+
+* power-down
+* every node that would float with the stages off is tied, and out is pulled to vss
+xpd_line ibias pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpd_tail tail pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpd_d1 d1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpd_v1 v1 pd_n vdd vdd sg13_lv_pmos w=0.15u l=20u
+* v1 is held high, where mn2 and mnf keep the output stage off until stage 1 comes back; held low,
+* the output stage woke first and out overshot vref by up to 310 mV. The pull-up is weak because the
+* input pair carries its current from v1 into the tied tail
+xpd_d1_match d1 vdd vdd vdd sg13_lv_pmos w=0.15u l=20u
+xpd_v1_match v1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
+* each of d1 and v1 carries one switch of each kind, so the mirror sees the same load
+xpd_v2 v2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpd_d3 d3 pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpd_out out pd vss vss sg13_lv_nmos w=0.5u l=0.3u
+* 50 pF falls to 10 mV within 0.5 us at ss, cold; off it leaks 2.5 nA at ff, 85 C
 
 .ends amplifier

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias ibias_dac
+.subckt bias vdd vss ibias ibias_dac pd pd_n
 
 * constant-gm core
 * pmos fingers stay at 10 um like the input pair, so gm tracks it; the kit model loses current above about 15 um a finger
@@ -21,7 +21,9 @@ xcp3 casp vn vss vss sg13_lv_nmos w=4u l=2u
 
 * start-up
 * the pull-up is long and weak, so the 0.1 to 0.6 uA it draws while running is all that is left on
-xms1 start vn vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, static current below 1 uA
+xms1 ms1d vn vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, static current below 1 uA
+xms1s start pd ms1d vdd sg13_lv_pmos w=0.5u l=0.13u
+* the switch sits on the drain side, so that ms1d rests at vdd through ms1 in power-down
 xms2 start vn vss vss sg13_lv_nmos w=4u l=2u $ sinks 2.5 uA, outruns xms1
 xms3 vp start vn vss sg13_lv_nmos w=0.5u l=1u $ small kick, off once running
 
@@ -47,6 +49,34 @@ xm11 mix mix vss vss sg13_lv_nmos w=5u l=2u ng=5 $ sets mix, and so the drain of
 * ibias_dac sink, 1.4x mix
 xm12 m12d mix vss vss sg13_lv_nmos w=7u l=2u ng=7 $ 7/5 of m11 for 2 uA
 xm12c ibias_dac casn m12d vss sg13_lv_nmos w=7u l=1u ng=7
+
+* power-down
+* the pmos switches take l=1u, which cuts their leakage at ff, 85 C from about 1 nA to 50 pA; the
+* nmos switches stay at minimum length, because the kit's nmos leaks more at longer l
+xpd_vp vp pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpd_casp casp pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpd_vn vn pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd_casn casn pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd_start start pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* cascode midpoints
+xpd_m2d m2d pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpd_yd yd pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpd_zd zd pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpd_m4d m4d pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd_mo mo pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd_m12d m12d pd_n vdd vdd sg13_lv_pmos w=0.15u l=1u
+* m12d goes to vdd rather than vss: an nmos switch there leaks 0.3 nA at ff, 85 C straight into
+* ibias_dac and tilts its 85 C tracking
+
+* wake kick
+* pd_slow sits at vdd in power-down and falls through xkick_r once pd falls; until it crosses the
+* nand threshold, xkick pulls start up, for 0.5 us at ss, cold, bcs and 0.75 us at ss, cold, wcs
+xkick_r pd pd_slow vss rppd w=0.5u l=1000u b=0 $ about 510 kohm
+xkick_c pd_slow vss cap_cmim w=34u l=34u $ about 1.7 pF
+xkick_charge pd_slow pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ fills xkick_c within ns, so a short power-down still gives a full pulse
+xkick_nand kick_n pd_n pd_slow vdd vss sg13g2_nand2_1
+xkick start kick_n vdd vdd sg13_lv_pmos w=0.15u l=4u $ 1.1 to 1.8 uA, which xms2 outruns once the core runs, so the kick lets go by itself
 
 * wire load
 xcw_vp vp vss cparasitic c=10f

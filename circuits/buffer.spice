@@ -4,11 +4,14 @@
 .include comparator.spice
 .include nonoverlap.spice
 
-.subckt buffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision
+.subckt buffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision pd
+
+* power-down
+xpd_inv pd_n pd vdd vss sg13g2_inv_1
 
 * bias and core
-xbias vdd vss ibias ibias_dac bias
-xcore vdd vss vref inn out ibias ibias_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_half core
+xbias vdd vss ibias ibias_dac pd pd_n bias
+xcore vdd vss vref inn out ibias ibias_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_half pd pd_n core
 
 * logic to analog gates
 xbuf5 trim5 code5 vdd vss sg13g2_buf_1
@@ -18,11 +21,11 @@ xbuf2 trim2 code2 vdd vss sg13g2_buf_1
 xbuf1 trim1 code1 vdd vss sg13g2_buf_1
 xbuf0 trim0 code0 vdd vss sg13g2_buf_1
 xbufh trim_half half vdd vss sg13g2_buf_1
-xbufs strobe_gate strobe vdd vss sg13g2_buf_1
+xbufs strobe_gate strobe pd_n vdd vss sg13g2_and2_1
 xbufd decision latched vdd vss sg13g2_buf_1
 
 * calibration switches
-xnov vdd vss fb_on ref_on fb_gate ref_gate nonoverlap
+xnov vdd vss fb_on ref_on fb_gate ref_gate pd pd_n nonoverlap
 xsfb vss fb_gate out inn cal_switch
 xsref vss ref_gate vref inn cal_switch
 xinvd fb_gate_n fb_gate vdd vss sg13g2_inv_1
@@ -30,7 +33,7 @@ xmdummy inn fb_gate_n inn vss sg13_lv_nmos w=0.5u l=0.13u
 * half of s_fb, takes back the channel charge s_fb throws onto inn when it opens
 
 * comparator, out against vref
-xcomp vdd vss strobe_gate out vref latched comparator
+xcomp vdd vss strobe_gate out vref latched pd comparator
 
 * wire loads
 xcw_inn inn vss cparasitic c=20f

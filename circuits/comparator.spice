@@ -1,4 +1,4 @@
-.subckt comparator vdd vss strobe inp inn decision
+.subckt comparator vdd vss strobe inp inn decision pd
 
 xstrobe_inv strobe_b strobe vdd vss sg13g2_inv_1
 
@@ -34,6 +34,13 @@ xset_inv set_b out_p vdd vss sg13g2_inv_1
 xreset_inv reset_b out_n vdd vss sg13g2_inv_1
 xset_nand decision set_b decision_b vdd vss sg13g2_nand2_1
 xreset_nand decision_b reset_b decision vdd vss sg13g2_nand2_1
+
+* latch state in power-down
+* with strobe low both nand inputs sit high and the latch has a symmetric operating point, where
+* both gates conduct rail to rail; the pull-down leaves decision low as its one solution, and the
+* dummy gives decision_b the same load
+xpd_state decision pd vss vss sg13_lv_nmos w=1u l=0.13u
+xpd_dummy decision_b vss vss vss sg13_lv_nmos w=1u l=0.13u
 
 xcw_tail tail vss cparasitic c=2f
 xcw_ip integ_p vss cparasitic c=2f

@@ -1,4 +1,8 @@
-.subckt nonoverlap vdd vss fb_on ref_on fb_gate ref_gate
+.subckt nonoverlap vdd vss fb_request ref_request fb_gate ref_gate pd pd_n
+
+* power-down closes s_fb and opens s_ref with no clock
+xpd_fb fb_on fb_request pd vdd vss sg13g2_or2_1
+xpd_ref ref_on ref_request pd_n vdd vss sg13g2_and2_1
 
 * rc delay sets both gaps
 * a kit rppd and mim pair is used instead of a long delay-cell chain, which stopped the

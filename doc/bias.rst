@@ -34,6 +34,8 @@ Port       Direction Function
 vdd, vss   supply    1.08 to 1.32 V
 ibias      sink      50 uA at typical from the amplifier's PMOS bias diode
 ibias_dac  sink      2 uA at typical from the trim DAC's PMOS reference diode
+pd         in        power-down, active high
+pd_n       in        its complement, from the buffer's inverter
 ========== ========= =========================================================
 
 Results
@@ -67,6 +69,16 @@ ff_1p32V_85C  0.52 us         0 us
 ============= =============== ==============
 
 With xms3 scaled to nothing, the core stays at 0.0004 uA at ss_1p08V_m40C for both ramps, so the start-up branch is what starts the core there. At ff_1p32V_85C leakage alone starts it.
+
+Power-down
+----------
+
+With pd high the core's gate lines and the cascode lines are forced to their off rails, the
+start-up pull-up is opened in series and the start node is pulled to vss, and the cascode
+midpoints are tied (the node list is in doc/power_down.rst). At the wake a one-shot of rppd and
+cap_cmim, timed from pd's fall, pulls start up through a long PMOS and lets go once ms2 takes start
+down. PMOS switches are 1 um long and NMOS switches minimum length, since at ff_1p32V_85C the
+kit's PMOS leaks less when longer and its NMOS more.
 
 Notes
 -----

@@ -56,10 +56,15 @@ sar_logic (rtl/sar_logic.sv). The chip connects them pin to pin, and sees the pi
      - sar_logic
      - in
      - active-low reset, starts a calibration when released
+   * - pd
+     - buffer, sar_logic
+     - in
+     - power-down, active high; out goes to vss and the trim is kept
    * - done
      - sar_logic
      - out
-     - high once the code is held and the loop is closed
+     - high once the code is held, the loop is closed and out is valid; low in power-down and
+       for 14 clock edges after pd falls
    * - code[5:0], half, fb_on, ref_on, strobe, decision
      - both
      - internal
@@ -98,6 +103,18 @@ cycle. A decision that out is above vref clears the bit. After the six trials th
 the half-step cell turns off, which rounds the result to the nearest code, and done rises at
 the end of cycle 58. The code is then held, and the logic's clock stops behind the kit's clock
 gate. The schedule is in the calibration logic's page (doc/sar_logic.rst).
+
+Power-down
+----------
+
+pd high stops the buffer at once, with no clock: every bias line is forced to its off rail, out
+is pulled to vss and the loop is closed through s_fb. After done the code is kept, done falls with
+pd and rises again 14 clock edges after pd falls. Before done, the logic returns to the hold
+step and starts a new calibration 14 edges after pd falls. The circuit and the node list are in
+doc/power_down.rst, and the figures are in the results table (rows pd_current, pd_level,
+wake_time and wake_overshoot). The routed logic's leakage, from the flow's power report, is
+0.16 uA at slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C; it runs in d_cosim in every bench, so
+it never reaches pd_current, and it is added to pd_current here: PD_TOTAL_PLACEHOLDER
 
 Supply current
 --------------
@@ -327,5 +344,5 @@ the README.
 Not provided
 ------------
 
-Power-down with a defined wake-up is later work and is not built. The offset after trim is
-shown on ten mismatch samples at each corner and level, not on a yield run.
+The offset after trim is shown on ten mismatch samples at each corner and level in CI and on 30
+in make top_spread, not on a yield run.

@@ -338,6 +338,36 @@ Layout fault refused by the extraction
    fault now rebuilds the layout alone, and LVS on Magic's extraction of the faulty layout
    catches it.
 
+Power-down
+----------
+
+Output overshoot at the wake
+   With v1, d1 and v2 tied to vss in power-down, out overshot vref by up to 310 mV at
+   ss_1p08V_m40C with 1 pF and vref 0.25 V, and by 14 to 173 mV at the other corners, levels and
+   loads (wake bench at the three corners, extracted core). mp2 charged v2 within nanoseconds while v1, loaded by cc1 and cc2,
+   was still rising on the tail current, so the output stage woke first with mn2 and mnf off.
+   v1 is now held high by a weak pull-up, so mn2 and mnf keep v2 and out low until stage 1 takes
+   over. A strong pull-up on v1 drew 46 uA through the input pair into the tied tail, so it is a
+   0.15 um by 20 um PMOS. The overshoot is now at most 12 mV (wake bench on the schematic).
+
+Leakage of the out pull-down
+   A 2 um by 0.3 um pull-down leaked 9.7 nA at ff_1p32V_85C with out at its level, against the
+   10 nA bound. Longer devices leaked as much (6.6 nA at 0.5 um and 1 um for 1 um of width),
+   since the drain junction sets it there. The pull-down is 0.5 um by 0.3 um, 2.5 nA, and still
+   takes 50 pF to 10 mV within 0.5 us.
+
+Latch start by nodesets
+   pd_state was to start the comparator's latch each way by nodesets, but ngspice falls back to
+   gmin stepping on the whole buffer, which drops them, and both starts reached the same point
+   even without the latch-state device. With the sources stepped instead, a latch without the
+   device stopped on its symmetric point (48 uA more at tt_1p20V_27C, three kit-cell inputs at
+   mid rail). Source stepping does not converge at ss_1p08V_m40C, nor does ngspice's transient
+   operating point reliably, so the source-stepped rows hold at the other two corners.
+
+Fault patch on renamed registers
+   tests/faults/decision_inverted.patch stopped applying once the logic's output registers were
+   renamed for the power-down overrides; it was rebuilt on the new names.
+
 Real-number model
 -----------------
 

@@ -4,7 +4,7 @@ Design review
 The table keeps the failing cases found in the plan before design work (R1 to R10), in a
 second reading of the plan (S1 to S3), in the review of the first cut on the schematic (L1 to
 L6), in the review of the signed-off drawn core (D1 to D8) and in the reading of the plan for
-the verification budget, the bias line and power-down (N3 to N5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+the verification budget, the bias line and power-down (N1 to N5), and in the reading of the plan for power-down (P1 to P5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
 name refers to signoff/buffer.toml or the locked limits it includes, unless it names
 signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
@@ -263,6 +263,23 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        and rst_n carry a 5 fF wire load, since the bridges load them with nothing.
      - make top_spread (doc/runs/top_spread.txt): 30 samples at each corner and level, every
        sample printing its figures.
+   * - N1
+     - The power-down operating point could leave the comparator's SR latch on its symmetric
+       solution, where both nands conduct rail to rail.
+     - blocks pd_current
+     - A pull-down on decision, gated by pd, with a matching dummy on decision_b, leaves decision
+       low as the latch's one solution.
+     - pd_state, latch started each way (rows pd_latch, pd_latch_sources and
+       pd_midrail_sources); planted fault pd_latch_gate (the device's gate on vss) fails
+       pd_latch_sources by 48 uA at tt_1p20V_27C.
+   * - N2
+     - The clock gate reopened for the whole of power-down and the schedule counter ran on into
+       the search.
+     - opens s_fb after the wake
+     - The gate opens only while calibrating or while the wake count runs; the counter holds
+       while pd is high; the wake count is not part of the calibration after reset.
+     - The logic bench: pd held 100 cycles after done with the clock running, no gated edge, the
+       code kept, also on the routed netlist; top.cal_cycles 58.
    * - N3
      - Short devices on a faster bias line would cost the held code, the DC gain and the gain
        margin.
@@ -277,12 +294,12 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
    * - N4
      - Power-down would be built around a bias line that this work then replaces.
      - work redone
-     - The bias line is settled before power-down. It keeps its node and port (ibias) and adds
+     - The bias line was settled before power-down. It keeps its node and port (ibias) and adds
        no line or port, so the model bench's copies by name and its sums of the line's
-       conductance and capacitance follow unchanged.
+       conductance and capacitance follow unchanged. Power-down then tied that line.
      - The model bench at the three corners (doc/runs/model_corners.txt); the stand-ins of
-       bias_tc and startup carry every device on the line (the diode, the tail, mp2 and ccb).
-       The P1 list and the power-down benches belong to the power-down work.
+       bias_tc and startup carry every device on the line (the diode, the tail, mp2 and ccb);
+       the node list of doc/power_down.rst; rows pd_current, pd_level and wake_time.
    * - N5
      - A top run of 60 s would leave no CPU for power-down and the drawn bias generator.
      - blocks landing
@@ -291,3 +308,34 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - make cputime; the README's record of CI's wall and CPU time and of a 15 us transient of
        the whole buffer. After the bias-line work: 29.4 s a top run, CI 12 min 53 s and 71
        CPU-minutes on 8 cores.
+   * - P1
+     - Nodes that float between rails that power-down forces apart: the start node and v2.
+     - blocks pd_current and pd_level
+     - start and v2 pulled to vss; every node whose DC paths are all off devices listed and tied.
+     - The node list in doc/power_down.rst; pd_state at every corner (rows pd_current and
+       pd_level).
+   * - P2
+     - done stayed high while out sat at vss and while it woke.
+     - blocks the receiver's use of done
+     - done falls at once with pd and rises 14 clock edges after pd falls; the code is kept.
+     - The logic bench (pd after done, done low through the wake count); make pd_run.
+   * - P3
+     - The bias restarts from a forced state, slower than from a supply ramp.
+     - blocks wake_time
+     - A one-shot of rppd and cap_cmim timed from pd's fall kicks the start node.
+     - wake at every corner, level, 1 and 50 pF, and at ss_1p08V_m40C_bcs (rows wake_time and
+       wake_overshoot).
+   * - P4
+     - The new benches had to fit the verification budget.
+     - blocks landing
+     - pd_state is an operating point; wake is a 15 us transient from the pd operating point;
+       the logic's leakage comes from the flow's power report.
+     - make cputime; the README's record of CI's wall and CPU time.
+   * - P5
+     - Power-down during calibration, or a release during power-down, needs the clock and a
+       settled bias.
+     - blocks offset_trimmed after a power cycle
+     - pd before done acts at once, with no clock, like a reset; its fall is synchronised by two
+       flip-flops and a wake count of 12 cycles runs before cycle 1 of the new calibration.
+     - The logic bench (pd in every phase of the search, clock running and stopped); make
+       pd_run (doc/runs/pd_run.txt).

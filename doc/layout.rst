@@ -22,6 +22,16 @@ over the NMOS row carry v1, v2, d3 and out, and Metal4 tracks above the PMOS row
 v1, c2 and c1 to the capacitors. rc and r2 stand beside mnf, under mp2 and mp3d, and their upper
 ends rise in Metal3 over those devices to the c1 and c2 tracks.
 
+The power-down switches sit beside the nodes they tie. xpd_tail, xpd_d1 and its match on v1
+stand in one row above the mirror's ring, drawn alike. The weak pull-up on v1 and its match on d1
+(0.15 um by 20 um each) share an NWell between the mirror's ring and the pair's, mirrored about
+its ntap bar, so that d1 and v1 each carry one NMOS and one long PMOS of the same drain area.
+xpd_v2 and xpd_out stand beside mnf's tie bar under rc, xpd_line in the gap between mtail and
+mbias, xpd_d3 between mp3d and mp3, and xpd_dac in the DAC's NWell above its ring. pd and pd_n
+run as two 0.3 um Metal4 lines from their pins at the left edge, pd_n reaching xpd_dac through
+Metal5. In the extraction pd couples 2.4 fF to v1 and 0.2 fF to d1, against 149 fF and 28 fF of
+wiring on those nets.
+
 .. list-table::
    :header-rows: 1
 
@@ -82,6 +92,8 @@ Every port is labelled on metal in the top cell, in the order of circuits/core.s
      - Metal3 bus of the reference units
    * - code5 to code0, half
      - Metal2, at the steering inverters
+   * - pd, pd_n
+     - Metal4 lines from the left edge
 
 Checks
 ------
@@ -106,12 +118,13 @@ following.
    * - DRC (kit deck)
      - no violation
    * - LVS
-     - 111 devices and 14 ports match
+     - 121 devices and 16 ports match
    * - extracted wiring capacitance
-     - 777 fF (extracted layout, capacitance only)
+     - 804.5 fF (extracted layout, capacitance only)
    * - core_phase_margin
      - 58.0 deg at ff_1p32V_85C, 50 pF, vref 0.25 V, the lowest of 12 cases over the three
-       corners (extracted layout). make ccb_worth gives 58.3 deg there on the schematic.
+       corners (extracted layout). make ccb_worth gives 58.3 deg there on the schematic, before
+       the power-down switches.
    * - planted faults
      - ccb_plates_swapped and ccb_on_vdd both caught by LVS
    * - LU.b (check_rules.py)

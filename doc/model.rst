@@ -40,6 +40,16 @@ calibration logic.
      - in
      - logic
      - calibration finished, the comparator is held idle
+   * - pd
+     - in
+     - logic
+     - power-down: out decays to vss through R_PULLDOWN and stays there until WAKE_DELAY_NS
+       after pd falls, then the loop resumes
+
+The wake delay comes from the wake bench at tt_1p20V_27C (vref 0.3 V, 50 pF), as the time from
+pd's fall to out at a tenth of its level, and make model_parameters writes it beside the other
+typical parameters. The model has no slew limit, so once its bias is back it reaches its level
+within about 100 ns, faster than the transistors.
 
 Equations
 ---------

@@ -14,6 +14,10 @@ set_input_delay -min 0 -clock clk $inputs
 set_output_delay -max $port_budget -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
+# pd sets its synchroniser without a clock and its fall is taken in through two flip-flops, so
+# no path from it is timed
+set_false_path -from [get_ports pd]
+
 # the buffer meets every port with an sg13g2_buf_1
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -57,6 +57,10 @@ module buffer_model #(
     parameter real OUT_LOW = 0.0,
     parameter real OUT_HIGH = 1.2,
 
+    // power-down: the pull-down on out, 0.2 us into 50 pF, and the bias's restart after pd falls
+    parameter real R_PULLDOWN = 4e3,
+    parameter real WAKE_DELAY_NS = 3000.0,
+
     parameter real LOAD = 50e-12,
     parameter real TIME_STEP_NS = 1.0
 ) (
@@ -68,7 +72,8 @@ module buffer_model #(
     input  logic       ref_on,
     input  logic       strobe,
     output logic       decision,
-    input  logic       done
+    input  logic       done,
+    input  logic       pd
 );
 
     // node order of the state vector
@@ -319,6 +324,19 @@ module buffer_model #(
         return value < low ? low : value > high ? high : value;
     endfunction
 
+    // bias off while pd is high and for WAKE_DELAY_NS after it falls
+    logic bias_off = 1'b0;
+    real bias_back_ns = 0.0;
+    real pulldown_decay;
+
+    initial pulldown_decay = $exp(-DT / (R_PULLDOWN * (C3 + LOAD)));
+
+    always @(pd)
+        if (pd !== 1'b0)
+            bias_off = 1'b1;
+        else
+            bias_back_ns = $realtime + WAKE_DELAY_NS;
+
     // one time step, with the present switches' matrices copied out so that the
     // indices below are constants; icarus runs the step about ten times faster so
     real p [0:N*N-1];
@@ -369,6 +387,28 @@ module buffer_model #(
         x[C2_NODE] = next[C2_NODE];
         x[D3] = next[D3];
         x[INN] = next[INN];
+
+        // without bias only the pull-down acts, and the other nodes wait at the operating point;
+        // the step also pushes the restart on while pd is high, since it may run before the
+        // event of a fall at the same instant
+        if (pd !== 1'b0) begin
+            bias_off = 1'b1;
+            bias_back_ns = $realtime + WAKE_DELAY_NS;
+        end else if ($realtime >= bias_back_ns)
+            bias_off = 1'b0;
+        if (bias_off) begin
+            x[OUT] = out * pulldown_decay - VREF0;
+            x[C1_NODE] = x[OUT];
+            if (ref_on === 1'b1)
+                x[INN] = 0.0;
+            else if (fb_on === 1'b1)
+                x[INN] = x[OUT];
+            x[V1] = 0.0;
+            x[V2] = 0.0;
+            x[BIAS] = 0.0;
+            x[C2_NODE] = 0.0;
+            x[D3] = 0.0;
+        end
         out = VREF0 + x[OUT];
     end
 

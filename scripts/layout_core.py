@@ -3,7 +3,7 @@ import os
 
 import klayout.db as db
 
-# device sizes: total w, l, ng (um), as in circuits/amplifier.spice and circuits/trim_dac.spice
+# device sizes: total w, l, ng (um), as in circuits/core.spice, circuits/amplifier.spice and circuits/trim_dac.spice
 SIZES = {
     "mbias": (40, 2, 10),
     "mtail": (12, 2, 3),
@@ -18,6 +18,10 @@ SIZES = {
     "switch": (0.5, 0.13, 1),
     "mdump": (0.5, 1, 1),
     "unit": (0.5, 10, 1),
+    "pd_line": (1, 0.13, 1),
+    "pd_switch": (0.5, 0.13, 1),
+    "pd_pull_up": (0.15, 20, 1),
+    "pd_out": (0.5, 0.3, 1),
 }
 RC = (1, 2)
 R2 = (1, 14)
@@ -123,9 +127,11 @@ class Mos:
     def __init__(self, kind, x, y, finger_width, length, fingers):
         self.x, self.y, self.l = x, y, length
         self.fingers = fingers
-        self.pitch = length + 0.38
+        # under 0.3 um the PCell widens the diffusion to 0.3 um at the contacts and sets the gates 0.03 um further out
+        self.inset = 0.34 if finger_width >= 0.3 else 0.37
+        self.pitch = length + 2 * self.inset - 0.3
         self.width = fingers * self.pitch + 0.3
-        self.top = y + finger_width
+        self.top = y + max(finger_width, 0.3)
         self.right = x + self.width
         place(pcell(kind, w=um(finger_width * fingers), l=um(length), ng=str(fingers)), x, y)
 
@@ -133,7 +139,7 @@ class Mos:
         return self.x + 0.15 + k * self.pitch
 
     def gate(self, k):
-        return self.x + 0.34 + self.l / 2 + k * self.pitch
+        return self.x + self.inset + self.l / 2 + k * self.pitch
 
     def gate_bar(self, fingers, side, extend=(0, 0)):
         """Joins the gates of the fingers in poly and first metal above or below the row; returns the bar's y."""
@@ -564,6 +570,122 @@ def draw_nmos_taps(x, y, mnf, top_tap):
     rect("Metal1", mnf.x - 0.42, top_tap + 0.08, right + 0.92, top_tap + 0.92)
 
 
+# power-down switches
+
+def draw_pd_stage1(mirror, pair_bottom, d1_x, v1_x, pd_y):
+    """xpd_tail, xpd_v1_match and xpd_d1 above the mirror's ring, sources down to it; the two on the mirror are
+    drawn alike, each with its drain on its riser and its gate bar run out to the left, xpd_d1's up to pd and the
+    match's down to its source."""
+    wf, l, ng = fingers_of("pd_switch")
+    ring_bar = mirror.top + RING_GAP + 0.5
+    y = ring_bar + 2.5
+    tail = Mos("nmos", 3.5, y, wf, l, ng)
+    match, switch = [Mos("nmos", x - 0.15 - (l + 0.38), y, wf, l, ng) for x in (v1_x, d1_x)]
+    tail.rail([0], ring_bar)
+    bar = tail.gate_bar([0], "top")
+    for device in (match, switch):
+        device.rail([0], ring_bar)
+        device.gate_bar([0], "top", extend=(device.gate(0) - device.strip(0) + 0.1, 0))
+    for x in (v1_x, d1_x):
+        via(x, y + wf / 2, "Metal1", "Metal3")
+    rect("Metal1", match.strip(0) - 0.08, match.top, match.strip(0) + 0.08, bar)
+    vline("Metal1", switch.strip(0) - 0.1, bar, pd_y, 0.3)
+    via(switch.strip(0) - 0.1, pd_y, "Metal1", "Metal4")
+
+    # tail up to the pair's ring
+    drain = tail.strip(1)
+    via(drain, y + wf / 2, "Metal1", "Metal2")
+    vline("Metal2", drain, y + wf / 2, pair_bottom + 0.5, 0.3)
+    via(drain, pair_bottom + 0.5, "Metal1", "Metal2")
+
+    # pd down from its line left of the row
+    hline("Metal1", tail.x - 1.15, tail.gate(0) + 0.15, bar, 0.4)
+    vline("Metal1", tail.x - 1, bar, pd_y, 0.3)
+    via(tail.x - 1, pd_y, "Metal1", "Metal4")
+
+
+def draw_pd_pull_up(pair_bottom, d1_x, v1_x, pd_n_y):
+    """xpd_v1 and xpd_d1_match above xpd_d1's row, mirrored about an ntap bar between them in an NWell of their
+    own, each drain on its riser and each source on the bar; xpd_v1's gate rises to pd_n, the match's is tied to
+    its source. Returns the left end and y of the bar."""
+    wf, l, ng = fingers_of("pd_pull_up")
+    # this NWell is on vdd and the pair's on the tail, so it keeps 1.8 um below the well of the pair's ring
+    high = Mos("pmos", v1_x - 0.15, pair_bottom - 2.7, wf, l, ng)
+    tap_low = high.y - 1.6
+    low = Mos("pmos", d1_x - 0.15, tap_low - 0.9, wf, l, ng)
+    tap_bar("ntap1", high.x, tap_low, low.right, tap_low + 1)
+    rect("NWell", high.x - 0.31, low.y - 0.31, low.right + 0.31, high.top + 0.31)
+    tap_y = tap_low + 0.5
+
+    # drains on their risers; the narrow strip and the via together fall short of the Metal1 minimum area
+    for device, x in ((high, v1_x), (low, d1_x)):
+        rect("Metal1", x - 0.15, device.y - 0.05, x + 0.15, device.y + 0.35)
+        via(x, device.y + 0.15, "Metal1", "Metal3")
+
+    # sources on the bar, the match's gate with its own
+    source = high.strip(1)
+    rect("Metal1", source - 0.08, tap_y, source + 0.08, high.y + 0.1)
+    source = low.strip(1)
+    low_bar = low.gate_bar([0], "bottom", extend=(0, source + 0.08 - low.gate(0) - l / 2))
+    rect("Metal1", source - 0.08, low_bar, source + 0.08, tap_y)
+
+    # xpd_v1's gate up to pd_n
+    high_bar = high.gate_bar([0], "top")
+    riser(high.gate(0), high_bar, pd_n_y, [(high_bar, "Metal1"), (pd_n_y, "Metal4")])
+    return high.x, tap_y
+
+
+def draw_pd_output(x, v2_y, out_y, pd_y):
+    """xpd_v2 on the v2 trunk and xpd_out under the out bus to rc, right of the ptap bar beside xmnf, sources
+    across to it and gates joined on the right up to the pd line; returns the v2 drain's x and the joint's x."""
+    wf, l, ng = fingers_of("pd_switch")
+    low = Mos("nmos", x, v2_y - wf / 2, wf, l, ng)
+    high = Mos("nmos", x, out_y - 1.7, *fingers_of("pd_out"))
+    pd_x = x + 1.5
+    low_bar = low.gate_bar([0], "top", extend=(0, pd_x - low.gate(0)))
+    high.gate_bar([0], "bottom", extend=(0, pd_x - high.gate(0)))
+    vline("Metal1", pd_x, low_bar, pd_y, 0.3)
+    via(pd_x, pd_y, "Metal1", "Metal4")
+    for switch in (low, high):
+        rect("Metal1", x - 1.2, switch.y, switch.strip(0) + 0.08, switch.top)
+
+    via(low.strip(1), v2_y, "Metal1", "Metal4")
+    rect("Metal1", high.strip(1) - 0.08, high.top, high.strip(1) + 0.08, out_y)
+    via(high.strip(1), out_y, "Metal1", "Metal2")
+    return low.strip(1), pd_x
+
+
+def draw_pd_pmos(pairs, pd_n_y):
+    """xpd_line and xpd_d3, each in the gap between two devices of the PMOS row, its drain down on the gate line
+    under them and its gate through that line to pd_n; returns the gates' x."""
+    gates = []
+    for (left, right), name in zip(pairs, ("pd_line", "pd_switch")):
+        wf, l, ng = fingers_of(name)
+        switch = Mos("pmos", (left.right + right.x - (l + 0.68)) / 2, left.y, wf, l, ng)
+        switch.rail([0], left.y + NTAP_RISE + 0.2)
+        rect("Metal1", switch.strip(1) - 0.08, left.y - 0.6, switch.strip(1) + 0.08, left.y)
+        gate = switch.gate(0)
+        rect("GatPoly", gate - l / 2, pd_n_y, gate + l / 2, left.y)
+        via(gate, pd_n_y, "GatPoly", "Metal1")
+        # the contact and via alone fall short of the Metal1 minimum area
+        rect("Metal1", gate - 0.2, pd_n_y - 0.15, gate + 0.2, pd_n_y + 0.15)
+        via(gate, pd_n_y, "Metal1", "Metal4")
+        gates.append(gate)
+    return gates
+
+
+def draw_pd_dac(dac):
+    """xpd_dac above the array's ring, source down to it and drain on the ibias_dac bus; returns its gate bar."""
+    wf, l, ng = fingers_of("pd_switch")
+    switch = Mos("pmos", 15, dac["top"] + 1, wf, l, ng)
+    switch.rail([0], dac["top"] - 0.5)
+    bus = dac["buses"]["ibias_dac"]
+    rect("Metal1", switch.strip(1) - 0.08, bus, switch.strip(1) + 0.08, switch.y)
+    via(switch.strip(1), bus, "Metal1", "Metal3")
+    dac["ends"]["ibias_dac"].append(switch.strip(1))
+    return switch.gate(0), switch.gate_bar([0], "top")
+
+
 def draw_amplifier(y_nmos, trim_b_y, pins):
     """Stage devices in an NMOS row above the DAC and a PMOS row above that; returns where each net that goes on
     to the capacitors rises in Metal3, from which layer and through which stops."""
@@ -590,6 +712,15 @@ def draw_amplifier(y_nmos, trim_b_y, pins):
     mn3, mp3d = draw_driver(mn2.right + 1.5, y_nmos, mp2.right + 1.5, y_pmos, trunks)
     output = draw_output_stage(mn3.right + 2.5, y_nmos, mp3d.right + 1.5, y_pmos, trunks)
     mp3, mnf = output["mp3"], output["mnf"]
+
+    # power-down switches by the nodes they tie; pd runs midway between the v1 and d3 trunks, since
+    # close beside the v1 trunk it loaded v1 with 3.8 fF against 0.1 fF on d1
+    pd_y, pd_n_y = y_nmos + 12.5, y_pmos - 1.6
+    draw_pd_stage1(mirror, ring[1], d1_x, v1_x, pd_y)
+    pd_tap = draw_pd_pull_up(ring[1], d1_x, v1_x, pd_n_y)
+    v2_x, pd_end = draw_pd_output(mnf.right + 3.3, trunks.y["v2"], output["rc"][1], pd_y)
+    trunks.join("v2", v2_x)
+    pd_n_end = max(draw_pd_pmos([(mtail, mbias), (mp3d, mp3)], pd_n_y))
 
     # bias line and d3 along the PMOS gate bars
     rect("Metal1", mtail.gate(0), ibias_y - 0.2, mp2.gate(mp2.fingers - 1), ibias_y + 0.2)
@@ -620,6 +751,7 @@ def draw_amplifier(y_nmos, trim_b_y, pins):
                     "ibias": [(y_pmos + 2.5, "Metal2")], "out": [(output["out_y"], "Metal2")], "c1": []},
         "first": {"v1": "Metal1", "c2": "Metal3", "ibias": "Metal1", "out": "Metal4", "c1": "Metal3"},
         "d1_x": d1_x, "d1_y": y_nmos + 4.5, "v1_x": v1_x,
+        "pd": (pd_y, pd_end), "pd_n": (pd_n_y, pd_n_end), "pd_tap": pd_tap,
     }
 
 
@@ -653,6 +785,7 @@ def main():
     dac = draw_dac(0, 0)
     y_switch = dac["top"] + 8.5
     row = draw_switches(dac, y_switch)
+    dac_gate_x, dac_gate_y = draw_pd_dac(dac)
     for name, y in dac["buses"].items():
         hline("Metal3", min(dac["ends"][name]) - 0.2, max(dac["ends"][name]) + 0.2, y, 0.4)
     y_nmos = dac["top"] + 17.5
@@ -665,6 +798,15 @@ def main():
     via(amp["d1_x"], trim_a, "Metal3", "Metal4")
     vline("Metal4", amp["d1_x"], trim_a, amp["d1_y"], 0.3)
     via(amp["d1_x"], amp["d1_y"], "Metal3", "Metal4")
+
+    # pd and pd_n in from the left edge, pd_n on down to xpd_dac in Metal5
+    for name in ("pd", "pd_n"):
+        y, end = amp[name]
+        hline("Metal4", -7, end + 0.2, y, 0.3)
+    pd_n_y = amp["pd_n"][0]
+    via(dac_gate_x, dac_gate_y, "Metal1", "Metal5")
+    vline("Metal5", dac_gate_x, dac_gate_y, pd_n_y, 0.3)
+    via(dac_gate_x, pd_n_y, "Metal4", "Metal5")
 
     # capacitors above, joined to the amplifier by Metal4 tracks
     tracks = {"out": 0, "ibias": 1, "v1": 2, "c2": 3, "c1": 4}
@@ -691,6 +833,9 @@ def main():
     for y in (row["vss_y"], vss_top):
         rect("Metal1", vss_x - 0.5, y - 0.3, 0.5, y + 0.3)
         via(vss_x, y, "Metal1", "Metal2", rows=2)
+    tap_x, tap_y = amp["pd_tap"]
+    rect("Metal1", vdd_x - 0.5, tap_y - 0.3, tap_x + 0.5, tap_y + 0.3)
+    via(vdd_x, tap_y, "Metal1", "Metal2", rows=2)
     strap = amp["ntap_x"] + 0.5
     via(strap, amp["ntap_y"], "Metal1", "Metal2", rows=2)
     vline("Metal2", strap, amp["ntap_y"], vdd_top + 0.4, 0.8)
@@ -704,6 +849,8 @@ def main():
     pins["out"] = ("Metal4", min(drops["out"]), track_y["out"])
     for name in [f"code{bit}" for bit in range(6)] + ["half"]:
         pins[name] = ("Metal2",) + row["pins"][name]
+    for name in ("pd", "pd_n"):
+        pins[name] = ("Metal4", -6.5, amp[name][0])
     for name, (layer, x, y) in pins.items():
         label(layer, x, y, name)
 

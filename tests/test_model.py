@@ -105,7 +105,7 @@ def wiring_cases(tally, folder):
     bench.AMPLIFIER = ROOT / "circuits/amplifier.spice"
     bench.CORE = ROOT / "circuits/core.spice"
 
-    ports = ".subckt core vdd vss inp inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half"
+    ports = ".subckt core vdd vss inp inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half pd pd_n"
     parts = ["cw0 trim_b out 10f", "cw1 trim_b vss 5f", "cw2 xamp_c2 vss 2f", "cw3 xamp_d3 vdd 3f",
              "cw4 xamp_c1 out 1f", "cw5 xamp_v2 xamp_d3 0.5f", "cw6 trim_a xamp_tail 4e-15", "cw7 inn vss 1f",
              "cw8 ibias vdd 1f", "cw9 code0 vss 7f"]
@@ -128,7 +128,7 @@ def wiring_cases(tally, folder):
     without = [part for part in parts if "xamp_v2" not in part]
     tally.check("an extracted core without v2 stops the bench", run(without) is None)
     tally.check("a capacitor without a value stops the bench", run(parts + ["cw10 trim_b vss"]) is None)
-    schematic_core = ["xamp vdd vss inp inn out ibias trim_a trim_b amplifier"]
+    schematic_core = ["xamp vdd vss inp inn out ibias trim_a trim_b pd pd_n amplifier"]
     schematic = run(schematic_core)
     tally.check("the core's schematic has no wiring", schematic == ({}, {}, 0.0))
 
@@ -142,8 +142,10 @@ def wiring_cases(tally, folder):
         nets = [names.get(node, node if node in ports.split() else f"xamp_{node}") for node in nodes]
         if name == "xmn2":
             nets[0], nets[2] = nets[2], nets[0]
+        # magic writes ng=1 where the schematic leaves it out
+        fingers = "" if any(word.startswith("ng=") for word in rest) else " ng=1"
         junctions = "ad=1p as=2p pd=3u ps=4u pre_layout=0"
-        transistors[name] = f"X{len(transistors)} {' '.join(nets)} {' '.join(rest)} {junctions}"
+        transistors[name] = f"X{len(transistors)} {' '.join(nets)} {' '.join(rest)}{fingers} {junctions}"
 
     def devices(lines):
         netlist = pathlib.Path(folder) / "core.spice"

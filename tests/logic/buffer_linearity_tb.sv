@@ -13,6 +13,7 @@ module buffer_linearity_tb;
     logic ref_on = 1'b0;
     logic strobe = 1'b0;
     logic done = 1'b1;
+    logic pd = 1'b0;
     logic decision;
 
     buffer_model #(`BUFFER_MODEL_TT_1P20V_27C, .TIME_STEP_NS(50.0)) model (.*);
@@ -24,6 +25,8 @@ module buffer_linearity_tb;
     real worst_inl = 0.0;
     real widest_step_mv = 0.0;
     int failures = 0;
+    int pd_failures = 0;
+    real level_before;
 
     // the follower's level at every code, half step off
     initial begin
@@ -59,7 +62,33 @@ module buffer_linearity_tb;
         $display("linearity_dnl_lsb = %.4f", worst_dnl);
         $display("linearity_inl_lsb = %.4f", worst_inl);
         $display("linearity_widest_step_mv = %.4f", widest_step_mv);
-        $display("%0d passed, %0d failed", failures == 0, failures != 0);
+
+        // power-down: out within 1 % of vss 1 us after pd rises, there until the wake delay has
+        // run from the fall of pd, and back at its level after it
+        code = 6'd32;
+        #(SETTLE_NS);
+        level_before = out;
+        pd = 1'b1;
+        #(1000.0);
+        if (out > 0.01 * level_before) begin
+            $display("FAIL out %.4f V 1 us into power-down", out);
+            pd_failures++;
+        end
+        #(2000.0);
+        pd = 1'b0;
+        #(model.WAKE_DELAY_NS - 100.0);
+        if (out > 0.01 * level_before) begin
+            $display("FAIL out %.4f V before the wake delay has run", out);
+            pd_failures++;
+        end
+        #(100.0 + SETTLE_NS);
+        if ($abs(out - level_before) > 1e-4) begin
+            $display("FAIL out %.4f V after the wake, %.4f V before power-down", out, level_before);
+            pd_failures++;
+        end
+
+        $display("%0d passed, %0d failed", int'(failures == 0) + int'(pd_failures == 0),
+                 int'(failures != 0) + int'(pd_failures != 0));
         $finish;
     end
 

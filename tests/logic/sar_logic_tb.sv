@@ -6,11 +6,14 @@ module sar_logic_tb;
     localparam real PERIOD = 1000.0;
     localparam real MODEL_STEP_NS = 50.0;
     localparam int DONE_CYCLES = 58;
+    localparam int WAKE_CYCLES = 12;
+    localparam int SYNC_EDGES = 2;
     localparam real MARGIN_MV = 1e-3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       decision;
+    logic       pd = 1'b0;
     logic [5:0] code;
     logic       half;
     logic       fb_on;
@@ -30,7 +33,17 @@ module sar_logic_tb;
     sar_logic dut (.*);
     buffer_model #(`BUFFER_MODEL_TT_1P20V_27C, .TIME_STEP_NS(MODEL_STEP_NS)) model (.*);
 
-    always #(PERIOD / 2.0) clk = !clk;
+    // the clock stops at the level it has and restarts on the same grid
+    bit clock_running = 1'b1;
+    always #(PERIOD / 2.0)
+        if (clock_running)
+            clk = !clk;
+
+    // rising edges of the gated clock, at the pin of the gate cell, which keeps its instance
+    // name in the routed netlist
+    int gated_edges = 0;
+    always @(posedge dut.clock_gate.GCLK)
+        gated_edges++;
 
     // the model's offset is counted at the reset code, where the half step is on;
     // offset_mv is the offset at the middle code with it off
@@ -53,6 +66,27 @@ module sar_logic_tb;
         $display("FAIL %s", message);
         errors++;
     endtask
+
+    localparam logic [10:0] HOLD_STEP = {6'd32, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
+
+    // outputs of a calibrated buffer in power-down and in its wake count
+    function automatic logic [10:0] kept(input logic [5:0] held);
+        return {held, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
+    endfunction
+
+    task automatic check_outputs(input string label, input logic [10:0] expected);
+        if ({code, half, fb_on, ref_on, strobe, done} !== expected)
+            fail($sformatf("%s code %0d half %b fb %b ref %b strobe %b done %b, expected code %0d half %b fb %b ref %b strobe %b done %b",
+                           label, code, half, fb_on, ref_on, strobe, done, expected[10:5], expected[4], expected[3],
+                           expected[2], expected[1], expected[0]));
+    endtask
+
+    // outputs between edges, while pd holds them
+    string watching = "";
+    logic [10:0] watched;
+    always @(code, half, fb_on, ref_on, strobe, done)
+        if (watching != "")
+            check_outputs($sformatf("%s at %.3f us", watching, $realtime / 1e3), watched);
 
     // code at the end of the range, or -1 where a nearest code exists
     function automatic int saturated_code(real offset, real step);
@@ -91,15 +125,31 @@ module sar_logic_tb;
         #(PERIOD * 0.3);
         rst_n = 1'b0;
         #1;
-        if ({code, half, fb_on, ref_on, strobe, done} !== {6'd32, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0})
-            fail($sformatf("reset state not entered at once, code %0d half %b fb %b ref %b strobe %b done %b",
-                           code, half, fb_on, ref_on, strobe, done));
+        check_outputs("reset state not entered at once,", HOLD_STEP);
         repeat (cycles) @(posedge clk);
+    endtask
+
+    // pd falls, unless it fell with the clock stopped; the synchroniser and the wake count keep
+    // the hold step up to the edge before cycle 1 of the new calibration
+    task automatic release_pd(input string label);
+        if (pd) begin
+            @(negedge clk);
+            #(PERIOD * 0.3);
+            pd = 1'b0;
+        end
+        watching = $sformatf("%s wake", label);
+        watched = HOLD_STEP;
+        for (int n = 1; n < SYNC_EDGES + WAKE_CYCLES; n++) begin
+            @(posedge clk);
+            #1;
+            check_outputs($sformatf("%s wake edge %0d", label, n), HOLD_STEP);
+        end
+        watching = "";
     endtask
 
     // one calibration from release, edge by edge, with hold cycles after done; ideal
     // weights let the code be checked against the nearest code
-    task automatic calibrate(input string label, input int stop_edge, input bit ideal = 1'b1);
+    task automatic calibrate(input string label, input int stop_edge, input bit ideal = 1'b1, input bit from_pd = 1'b0);
         logic [4:0] expected;
         logic [5:0] held;
         int done_edge;
@@ -110,7 +160,10 @@ module sar_logic_tb;
         done_edge = 0;
         strobes = 0;
         overlaps = 0;
-        release_reset();
+        if (from_pd)
+            release_pd(label);
+        else
+            release_reset();
 
         for (int n = 1; n <= 70; n++) begin
             @(posedge clk);
@@ -150,6 +203,176 @@ module sar_logic_tb;
                             : residual > step_mv / 2.0 + MARGIN_MV || residual < -step_mv / 2.0 - MARGIN_MV)
             fail($sformatf("%s offset %.2f mV step %.3f mV code %0d residual %.3f mV",
                            label, offset_mv, step_mv, code, residual));
+    endtask
+
+    function automatic string phase_name(input bit low_phase, input bit clock_stopped);
+        string name;
+        name = low_phase ? "low phase" : "high phase";
+        if (clock_stopped)
+            name = {name, ", clock stopped"};
+        return name;
+    endfunction
+
+    // pd in the step after edge stop_edge, in the clock's high or low phase, with the clock
+    // running or stopped; the search starts again after the wake count
+    task automatic pd_in_search(input int stop_edge, input bit low_phase, input bit clock_stopped);
+        string label;
+        int gated;
+        label = $sformatf("pd after edge %0d in the %s", stop_edge, phase_name(low_phase, clock_stopped));
+        calibrate(label, stop_edge);
+        #(PERIOD * (low_phase ? 0.7 : 0.2));
+        if (clock_stopped)
+            clock_running = 1'b0;
+        gated = gated_edges;
+        pd = 1'b1;
+        #1;
+        check_outputs($sformatf("%s at once", label), HOLD_STEP);
+        watching = label;
+        watched = HOLD_STEP;
+
+        if (clock_stopped) begin
+            #(PERIOD * 20);
+            pd = 1'b0;
+            #(PERIOD * 20);
+            clock_running = 1'b1;
+        end else
+            repeat (5) @(posedge clk);
+
+        watching = "";
+        if (gated_edges != gated)
+            fail($sformatf("%s %0d gated clock edges in power-down", label, gated_edges - gated));
+        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+    endtask
+
+    // pd after done for pd_cycles, or with the clock stopped: the code is kept, done falls at
+    // once and rises on the edge that ends the wake count, and the gate opens only for the count
+    task automatic pd_after_done(input string label, input bit low_phase, input bit clock_stopped, input int pd_cycles);
+        logic [5:0] held;
+        int gated;
+        calibrate(label, 0);
+        held = code;
+        #(PERIOD * (low_phase ? 0.7 : 0.2));
+        if (clock_stopped)
+            clock_running = 1'b0;
+        gated = gated_edges;
+        pd = 1'b1;
+        #1;
+        check_outputs($sformatf("%s at once", label), kept(held));
+        watching = label;
+        watched = kept(held);
+
+        if (clock_stopped) begin
+            #(PERIOD * 10);
+            pd = 1'b0;
+            #(PERIOD * 30);
+            clock_running = 1'b1;
+        end else begin
+            for (int n = 1; n <= pd_cycles; n++) begin
+                @(posedge clk);
+                #1;
+                check_outputs($sformatf("%s pd cycle %0d", label, n), kept(held));
+            end
+            @(negedge clk);
+            #(PERIOD * 0.3);
+            pd = 1'b0;
+        end
+        if (gated_edges != gated)
+            fail($sformatf("%s %0d gated clock edges in power-down", label, gated_edges - gated));
+        wake_after_done(label, held, gated_edges);
+    endtask
+
+    task automatic wake_after_done(input string label, input logic [5:0] held, input int gated);
+        watching = $sformatf("%s wake", label);
+        for (int n = 1; n < SYNC_EDGES + WAKE_CYCLES; n++) begin
+            @(posedge clk);
+            #1;
+            check_outputs($sformatf("%s wake edge %0d", label, n), kept(held));
+        end
+        watching = "";
+        @(posedge clk);
+        #1;
+        check_outputs($sformatf("%s done not back on wake edge %0d,", label, SYNC_EDGES + WAKE_CYCLES),
+                      kept(held) | 11'b1);
+        if (gated_edges - gated != WAKE_CYCLES)
+            fail($sformatf("%s %0d gated clock edges in the wake count", label, gated_edges - gated));
+
+        gated = gated_edges;
+        watching = $sformatf("%s after the wake", label);
+        watched = kept(held) | 11'b1;
+        repeat (10) @(posedge clk);
+        #1;
+        watching = "";
+        if (gated_edges != gated)
+            fail($sformatf("%s %0d gated clock edges after the wake", label, gated_edges - gated));
+    endtask
+
+    // pd again within the wake count, which starts again
+    task automatic pd_in_wake(input bit after_done);
+        string label;
+        logic [5:0] held;
+        if (after_done)
+            label = "pd in the wake after done";
+        else
+            label = "pd in the wake before done";
+        calibrate(label, after_done ? 0 : 20);
+        held = code;
+        #(PERIOD * 0.2);
+        pd = 1'b1;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        #(PERIOD * 0.3);
+        pd = 1'b0;
+        repeat (8) @(posedge clk);
+        #(PERIOD * 0.2);
+        pd = 1'b1;
+        #1;
+        check_outputs($sformatf("%s at once", label), after_done ? kept(held) : HOLD_STEP);
+        repeat (3) @(posedge clk);
+        if (after_done) begin
+            @(negedge clk);
+            #(PERIOD * 0.3);
+            pd = 1'b0;
+            wake_after_done(label, held, gated_edges);
+        end else
+            calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+    endtask
+
+    // reset asserted and released in power-down, before or after done; the calibration
+    // follows the wake count
+    task automatic reset_in_pd(input int stop_edge);
+        string label;
+        int gated;
+        if (stop_edge == 0)
+            label = "reset in pd after done";
+        else
+            label = $sformatf("reset in pd after edge %0d", stop_edge);
+        calibrate(label, stop_edge);
+        #(PERIOD * 0.2);
+        pd = 1'b1;
+        repeat (3) @(posedge clk);
+        assert_reset(3);
+        release_reset();
+        gated = gated_edges;
+        watching = $sformatf("%s, released", label);
+        watched = HOLD_STEP;
+        repeat (5) @(posedge clk);
+        watching = "";
+        if (gated_edges != gated)
+            fail($sformatf("%s %0d gated clock edges in power-down", label, gated_edges - gated));
+        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+    endtask
+
+    // a pd pulse within reset leaves no wake count after release
+    task automatic pd_within_reset;
+        calibrate("pd within reset", 0);
+        assert_reset(1);
+        pd = 1'b1;
+        repeat (4) @(posedge clk);
+        @(negedge clk);
+        #(PERIOD * 0.3);
+        pd = 1'b0;
+        repeat (4) @(posedge clk);
+        calibrate("pd within reset, released", 0);
     endtask
 
     task automatic score;
@@ -224,6 +447,54 @@ module sar_logic_tb;
             assert_reset(2);
             score();
         end
+
+        // power-down in every step of the search, with the clock running and stopped
+        for (int stop = 1; stop <= DONE_CYCLES; stop++) begin
+            set_buffer(-9.6 + stop * 0.33, 0.5);
+            pd_in_search(stop, stop % 2, 1'b0);
+            assert_reset(2);
+            score();
+        end
+        for (int stop = 1; stop <= DONE_CYCLES; stop++) begin
+            set_buffer(9.4 - stop * 0.31, 0.5);
+            pd_in_search(stop, !(stop % 2), 1'b1);
+            assert_reset(2);
+            score();
+        end
+
+        // power-down after done
+        for (int k = 0; k < 4; k++) begin
+            set_buffer(-6.2 + k * 4.3, 0.5);
+            pd_after_done($sformatf("pd after done in the %s", phase_name(k % 2, k / 2)), k % 2, k / 2, 5);
+            assert_reset(2);
+            score();
+        end
+        set_buffer(3.7, 0.5);
+        pd_after_done("pd after done held 100 cycles", 1'b1, 1'b0, 100);
+        assert_reset(2);
+        score();
+
+        // pd within the wake count
+        for (int k = 0; k < 2; k++) begin
+            set_buffer(-4.4 + k * 9.1, 0.5);
+            pd_in_wake(k);
+            assert_reset(2);
+            score();
+        end
+
+        // reset and power-down together
+        set_buffer(5.3, 0.5);
+        reset_in_pd(20);
+        assert_reset(2);
+        score();
+        set_buffer(-7.9, 0.5);
+        reset_in_pd(0);
+        assert_reset(2);
+        score();
+        set_buffer(2.6, 0.5);
+        pd_within_reset();
+        assert_reset(2);
+        score();
 
         // calibration record
         for (int n = 0; n < RECORD_CASES; n++) begin

@@ -22,3 +22,4 @@ block as a schematic.
 | noise_sources.txt | hand run of the noise bench | the output noise by device on the schematic |
 | model_corners.txt | hand runs of the model bench | the model's UGB against the extracted core at the three corners |
 | held_pair.txt | hand runs of held_mismatch | the held offsets on the schematic before and after the bias-line change, on the same draws |
+| pd_run.txt | make pd_run | the whole buffer with its logic powered down after done and during the search at typical, woken, and its held error before and after |
