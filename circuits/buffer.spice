@@ -21,7 +21,7 @@ xbuf2 trim2 code2 vdd vss sg13g2_buf_1
 xbuf1 trim1 code1 vdd vss sg13g2_buf_1
 xbuf0 trim0 code0 vdd vss sg13g2_buf_1
 xbufh trim_half half vdd vss sg13g2_buf_1
-xbufs strobe_gate strobe pd_n vdd vss sg13g2_and2_1
+xbufs strobe_gate strobe vdd vss sg13g2_buf_1
 xbufd decision latched vdd vss sg13g2_buf_1
 
 * calibration switches

@@ -364,6 +364,13 @@ Latch start by nodesets
    mid rail). Source stepping does not converge at ss_1p08V_m40C, nor does ngspice's transient
    operating point reliably, so the source-stepped rows hold at the other two corners.
 
+Strobe gate stopped a top run
+   The strobe first reached the comparator through a kit and2 with pd_n, so that power-down would
+   hold it low without the logic. make top_spread then stopped one draw of 180 (tt_1p20V_27C,
+   vref 0.35 V, sample 19) with a time step too small at a strobe, 29.5 us into the run. The
+   strobe goes through its kit buffer again, since the logic holds it low in power-down and the
+   analog benches hold the pin low; the same 19 draws then all ran.
+
 Fault patch on renamed registers
    tests/faults/decision_inverted.patch stopped applying once the logic's output registers were
    renamed for the power-down overrides; it was rebuilt on the new names.

@@ -22,7 +22,7 @@ Power-down state
    * - trim DAC
      - ibias_dac pulled to vdd; the code stays on the steering gates
    * - comparator
-     - strobe gated low by pd_n, the SR latch set to decision low by a pull-down on decision
+     - strobe held low by the logic, the SR latch set to decision low by a pull-down on decision
    * - switches
      - s_fb closed and s_ref opened through the nonoverlap block's inputs, with no clock
 
