@@ -136,17 +136,17 @@ greatest are over the 30 mismatch samples at each level.
      - Typical
      - Greatest
    * - tt_1p20V_27C
-     - 337 uA
+     - 347 uA
      - 381 to 396 uA
-     - 441 uA
+     - 431 uA
    * - ss_1p08V_m40C
-     - 204 uA
+     - 215 uA
      - 243 to 255 uA
-     - 294 uA
+     - 285 uA
    * - ff_1p32V_85C
-     - 493 uA
+     - 503 uA
      - 541 to 559 uA
-     - 610 uA
+     - 597 uA
 
 
 Results

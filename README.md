@@ -7,7 +7,8 @@ is a three-stage pseudo-class-AB design with a PMOS input pair, reverse nested M
 compensation with a nulling resistor and bias-line compensation: a cap_cmim from the output
 to the diode-connected bias line makes the second stage's current source an inverting current
 buffer. After reset a SAR state machine trims the input offset once through a 6-bit
-current-steering DAC, then closes the loop and raises done.
+current-steering DAC, then closes the loop and raises done. A pin pd powers it down with its
+trim kept, out pulled to vss, and wakes it to a valid line well within 10 us.
 
 ```
   vref ──┬──────────────────────────────┐
@@ -17,14 +18,14 @@ current-steering DAC, then closes the loop and raises done.
  ─ ibias_dac ───► │ + trim DAC   ├──── out ───────────┴──► out ── CL
  code, half ────► │              │                    │
                   └──────────────┘        ┌───────────┘
- clk, rst_n ─► sar_logic ── strobe ─► comparator (out against vref)
+ clk, rst_n, pd ─► sar_logic ── strobe ─► comparator (out against vref)
                   ▲  └─ code, half, fb_on, ref_on, done     │
                   └──────────── decision ◄──────────────────┘
 ```
 
 ## Results
 
-The figures come from .ci/run on a clean clone at commit d633165 with an empty HOME (`make test`,
+The figures come from .ci/run on a clean clone at commit 697b24b with an empty HOME (`make test`,
 which runs `signoff run` on signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml),
 which ended SIGNOFF PASS for all three. In every run the core (amplifier, trim DAC and their
 capacitors) is the drawn layout extracted by Magic with capacitance only, with the fingers of
@@ -38,54 +39,62 @@ levels and the loads each row names.
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | Open-loop DC gain | at least 75 dB | 80.253 dB | ff_1p32V_85C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Unity-gain bandwidth into 50 pF | at least 5 MHz | 6.5632 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 57.996 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 57.996 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| PSRR at 1 kHz | at least 60 dB | 86.048 dB | ff_1p32V_85C cload=1p vref=0.25 | psrr | met, extracted core |
-| PSRR at 100 kHz | at least 30 dB | 67.476 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core |
-| PSRR at 100 kHz (stretch) | at least 36 dB | 67.476 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core (stretch) |
+| Unity-gain bandwidth into 50 pF | at least 5 MHz | 6.5634 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted core |
+| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 57.965 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
+| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 57.965 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
+| PSRR at 1 kHz | at least 60 dB | 86.049 dB | ff_1p32V_85C cload=1p vref=0.25 | psrr | met, extracted core |
+| PSRR at 100 kHz | at least 30 dB | 67.397 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core |
+| PSRR at 100 kHz (stretch) | at least 36 dB | 67.397 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core (stretch) |
 | Buffered level error after calibration, typical corner | at most 1 mV | 0.2213 mV | tt_1p20V_27C vref=0.35 | top | met, extracted core |
 | Buffered level error after calibration | at most 1 mV | 0.2396 mV | ss_1p08V_m40C vref=0.35 | top | met, extracted core |
 | Calibration done, 1 MHz clock cycles after reset | at most 64 cycles | 58 cycles | every corner and level | top | met, extracted core |
 | Supply current, calibration done, comparator idle | at most 600 uA | 395.93 uA | tt_1p20V_27C vref=0.35 | top | met, extracted core |
-| Offset after trim, every mismatch sample | at least -1, at most 1 mV | 0.27004 mV | ss_1p08V_m40C vref=0.35 sample 3 | top, 10 samples a corner | met, extracted core |
-| Offset before trim, printed | printed | -2.252 to 1.285 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
-| Bias settled after the supply ramp | at most 20 us | 1.9596 us | ss_1p08V_m40C ramp_us=0.1 | startup | met, schematic |
-| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | -0.0095 % | tt_1p20V_27C (model 7.996 MHz, extracted core 7.997 MHz) | model | met, model against extracted core |
+| Offset after trim, every mismatch sample | at least -1, at most 1 mV | -0.26751 mV | ss_1p08V_m40C vref=0.35 sample 9 | top, 10 samples a corner | met, extracted core |
+| Offset before trim, printed | printed | -2.658 to 2.094 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
+| Bias settled after the supply ramp | at most 20 us | 1.9677 us | ss_1p08V_m40C ramp_us=0.1 | startup | met, schematic |
+| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | -0.0017 % | tt_1p20V_27C | model | met, model against extracted core |
 | Self-checking logic bench failures around the model | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Routing and DRC violations of the logic | at most 0 | 0 | routed block | flow | met, routed logic |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 798.69 ns | slow_1p08V_125C | flow | met, routed logic |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1654 ns | fast_1p32V_m40C | flow | met, routed logic |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 797.52 ns | slow_1p08V_125C | flow | met, routed logic |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1186 ns | fast_1p32V_m40C | flow | met, routed logic |
 | Gain from inp to out is positive | at least 1 | 1 | every corner and level | open_loop | met, extracted core |
-| mnf drain voltage above its saturation voltage | at least 0 mV | 87.763 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic |
-| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 13.028 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| Pole of the line that ccb drives over the loop's unity-gain frequency | at least 3 | 3.5355 | ff_1p32V_85C cload=1p vref=0.35 | bias_line | met, extracted core |
-| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0051470 % | ss_1p08V_m40C cload=1p vref=0.35 | step | met, extracted core |
-| Ringing about the output ramp, outer loop open | at most 1 % | 0.079679 % | ff_1p32V_85C cload=5p vref=0.25 | step | met, extracted core |
-| Drift of a full-range code from -40 to 85 C | at most 0.25 mV | 0.1422 mV | ss_1p08V_m40C vref=0.35 | held | met, extracted core |
-| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.69251 mV | ss_1p08V_m40C vref=0.25 sample 4 | held_mismatch, 10 samples a corner | met, extracted core |
-| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | -0.61117 mV | tt_1p20V_27C vref=0.25 sample 6 | held_mismatch, 10 samples a corner | met, extracted core |
-| ibias_dac over gm1 at -40 C against 27 C | at least -5, at most 5 % | -0.82367 % | ff_1p32V_85C | bias_tc | met, schematic |
-| ibias_dac over gm1 at 85 C against 27 C | at least -5, at most 5 % | 1.0861 % | ff_1p32V_85C | bias_tc | met, schematic |
+| mnf drain voltage above its saturation voltage | at least 0 mV | 87.766 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic |
+| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 13.008 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
+| Pole of the line that ccb drives over the loop's unity-gain frequency | at least 3 | 3.5327 | ff_1p32V_85C cload=1p vref=0.35 | bias_line | met, extracted core |
+| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0051439 % | ss_1p08V_m40C cload=1p vref=0.25 | step | met, extracted core |
+| Ringing about the output ramp, outer loop open | at most 1 % | 0.077984 % | ff_1p32V_85C cload=50p vref=0.25 | step | met, extracted core |
+| Drift of a full-range code from -40 to 85 C | at most 0.25 mV | 0.1424 mV | ss_1p08V_m40C vref=0.35 | held | met, extracted core |
+| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.41786 mV | ss_1p08V_m40C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted core |
+| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | 0.51344 mV | tt_1p20V_27C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted core |
+| ibias_dac over gm1 at -40 C against 27 C | at least -5, at most 5 % | -0.82390 % | ff_1p32V_85C | bias_tc | met, schematic |
+| ibias_dac over gm1 at 85 C against 27 C | at least -5, at most 5 % | 1.0879 % | ff_1p32V_85C | bias_tc | met, schematic |
 | Decision right for +0.2 mV | at least 1 | 1 | every corner and level | comparator | met, schematic |
 | Decision right for -0.2 mV | at least 1 | 1 | every corner and level | comparator | met, schematic |
-| Comparator supply current, strobe low | at most 100 nA | 15.901 nA | ff_1p32V_85C | comparator | met, schematic |
-| Gap from s_fb opening to s_ref closing | at least 1, at most 10 ns | 2.7421 ns | ff_1p32V_85C | nonoverlap | met, schematic |
-| Gap from s_ref opening to s_fb closing | at least 1, at most 10 ns | 2.8236 ns | ff_1p32V_85C | nonoverlap | met, schematic |
+| Comparator supply current, strobe low | at most 100 nA | 17.781 nA | ff_1p32V_85C | comparator | met, schematic |
+| Gap from s_fb opening to s_ref closing | at least 1, at most 10 ns | 2.7422 ns | ff_1p32V_85C | nonoverlap | met, schematic |
+| Gap from s_ref opening to s_fb closing | at least 1, at most 10 ns | 2.8262 ns | ff_1p32V_85C | nonoverlap | met, schematic |
 | Logic bench failures on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
 | Unknown outputs after reset on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
-| Output noise at 1 kHz, follower in hold | printed | 167.0 to 188.9 nV/rtHz | 1 and 50 pF, both levels, three corners | noise | measured, extracted core (stretch) |
+| Supply current in power-down, typical corner | at most 1 uA | 0.3307 uA | tt_1p20V_27C | pd_state | met, extracted core |
+| Supply current in power-down | at most 10 uA | 1.9248 uA | ff_1p32V_85C | pd_state | met, extracted core |
+| Output level in power-down | at most 10 mV | 0.0041 mV | ff_1p32V_85C | pd_state | met, extracted core |
+| Kit-cell inputs between 10% and 90% of vdd in power-down | at most 0 | 0 | every corner, both latch starts | pd_state | met, extracted core |
+| Power-down current, latch started each way by nodesets, difference | at most 10 nA | 0.0028 nA | ff_1p32V_85C | pd_state | met, extracted core |
+| Power-down current, latch started high by source stepping, difference | at most 10 nA | 0.0026 nA | ff_1p32V_85C (tt and ff only) | pd_state | met, extracted core |
+| Wake-up from power-down to out within 1 mV of its level | at most 10 us | 1.4254 us | ss_1p08V_m40C cload=50p vref=0.35 | wake | met, extracted core |
+| Highest out above vref during the wake-up | at most 30 mV | 12.059 mV | ff_1p32V_85C cload=50p vref=0.35 | wake | met, extracted core |
+| Output noise at 1 kHz, follower in hold | printed | 167.0 to 188.8 nV/rtHz | 1 and 50 pF, both levels, three corners | noise | measured, extracted core (stretch) |
 | Output noise at 100 kHz | printed | 29.87 to 33.98 nV/rtHz | as above | noise | measured, extracted core (stretch) |
 | Output noise at 1 MHz | printed | 24.35 to 27.06 nV/rtHz | as above | noise | measured, extracted core (stretch) |
-| Output noise from 1 kHz to 10 MHz, rms | printed | 77.41 to 102.5 uV | as above | noise | measured, extracted core (stretch) |
+| Output noise from 1 kHz to 10 MHz, rms | printed | 77.43 to 102.6 uV | as above | noise | measured, extracted core (stretch) |
 
 The rows from the sign of the gain onward, the two routed-netlist rows and the noise rows are
 the project's own, beside the locked ones. The noise rows have no limit, since the specification
 sets none. The model row compares the real-number model (rtl/buffer_model.sv), whose parameters
 the model bench takes from block runs at the corner with the extracted core's wiring, with the
 open-loop bench on the extracted core (doc/model.rst). At the other two corners the model reads
--0.027% (ss_1p08V_m40C) and -0.016% (ff_1p32V_85C) against the extracted core
+-0.025% (ss_1p08V_m40C) and -0.009% (ff_1p32V_85C) against the extracted core
 (doc/runs/model_corners.txt, hand runs of the model bench). The logic rows run the calibration
 logic in Icarus around that model. The logic bench also prints two records from the model with
 its typical parameters: 1,000 calibrations of random offsets within ±16 mV and random step
@@ -97,8 +106,8 @@ routed block's density is not judged, because the kit's density rules hold for a
 after fill (doc/sar_logic.rst).
 
 signoff/core.toml (kind analog) passes whole on the drawn core: zero DRC errors in the kit's
-deck, an LVS match of 111 devices and 14 ports, 777 fF of extracted wiring, the phase-margin row
-above and both planted faults caught by LVS. The core measures 134.1 um by 131.1 um
+deck, an LVS match of 121 devices and 16 ports, 804.5 fF of extracted wiring, the phase-margin
+row above and both planted faults caught by LVS. The core measures 134.1 um by 131.1 um
 (17,583 um2). scripts/check_rules.py, the project's own measure of two of the kit's rules, reads
 10.95 um as the worst distance from N+ to a substrate tie (LU.b, 20 um) and no wide-metal
 spacing violation.
@@ -106,49 +115,62 @@ spacing violation.
 signoff/crossings.toml holds the short benches at the corners that the specification's ranges
 allow outside the three of sign-off: ss devices at -40 C with bcs passives, ff devices at 85 C
 and 1.08 V, and ss devices at 85 C and 1.08 V with wcs passives. Every row there is met. The
-least figures are a phase margin of 56.530 deg and a gain margin of 12.159 dB (ss_1p08V_m40C_bcs,
-50 pF, vref 0.35 V), a UGB of 6.4548 MHz, a DC gain of 79.907 dB and a bias-line pole 3.55 times
-the crossover. At 1 and 5 pF the least gain margin is 18.61 and 16.09 dB at ff_1p32V_85C and
-18.93 and 15.89 dB over the crossings.
+least figures are a phase margin of 56.497 deg and a gain margin of 12.139 dB (ss_1p08V_m40C_bcs,
+50 pF, vref 0.35 V), a UGB of 6.4549 MHz, a DC gain of 79.907 dB and a bias-line pole 3.55 times
+the crossover. At ss_1p08V_m40C_bcs, where the wake kick's one-shot is shortest against the
+slowest core, the buffer wakes within 1.344 us with at most 8.5 mV of overshoot. At 1 and 5 pF
+the least gain margin is 18.60 and 16.07 dB at ff_1p32V_85C and 18.92 and 15.87 dB over the
+crossings.
 
-The four planted faults of signoff/buffer.toml are caught: the comparator's input gates crossed
+The six planted faults of signoff/buffer.toml are caught: the comparator's input gates crossed
 and the bias generator's output mirror drawn at a twentieth of its width (which also moves every
 parameter of the model, doc/runs/model_fault.txt) in circuits, the nonoverlap block's delay
-resistor cut short, and the logic's decision inverted. signoff/core.toml catches a layout fault
+resistor cut short, the comparator's latch-state device gated by vss instead of pd (48 uA more in
+power-down when the latch is started by source stepping), the logic's decision inverted, and a
+logic that clears the code in power-down. signoff/core.toml catches a layout fault
 and a schematic slip by LVS.
 
 Outside CI, on the same design (doc/runs): make top_spread ran the top bench on 30 mismatch
 samples at each corner and level, and all 180 samples and six nominal runs printed their
-figures, with every trimmed offset within -0.254 to +0.311 mV and 58 cycles. make held_spread
-(40 samples at each corner and level) gives means of the held offset within 0.053 mV in both
-directions and the mean plus or minus three sigma within 0.905 mV. Those samples are not the
-draws of the run before the bias-line change, because the extracted netlist changed with the
-layout. On the schematic, where both designs take the same draws, the held offsets before and
-after the change agree within 0.013 mV in mean and sigma at every corner and level
-(doc/runs/held_pair.txt). The supply current after done is 381 to 396 uA at tt_1p20V_27C, 243
-to 255 uA at ss_1p08V_m40C and 541 to 559 uA at ff_1p32V_85C in the nominal runs, and 204 to
-610 uA over every sample of make top_spread; the aim of 300 uA at typical was not reached
-(doc/design_failures.rst), and the fast bias line added about 40 uA. ccb was sized with cc1 at
-equal margin on the schematic (make ccb_worth): it buys 0.7 dB of gain margin for 1.3% of UGB
-and 6.5% of compensation capacitance against cc1 alone, short of the bias-line compensation
-paper's gain after three recorded attempts (doc/datasheet.rst, doc/design_failures.rst).
+figures, with every trimmed offset within -0.252 to +0.274 mV and 58 cycles. make held_spread
+(40 samples at each corner and level) gives means of the held offset within 0.069 mV in both
+directions and the mean plus or minus three sigma within 0.771 mV. Those samples are not the
+draws of the runs before the bias-line and power-down changes, because the extracted netlist
+changed with the layout. On the schematic, where both designs take the same draws, the held
+offsets before and after the bias-line change agree within 0.013 mV in mean and sigma at every
+corner and level (doc/runs/held_pair.txt). The supply current after done is 381 to 396 uA at
+tt_1p20V_27C, 243 to 255 uA at ss_1p08V_m40C and 541 to 559 uA at ff_1p32V_85C in the nominal
+runs, and 215 to 597 uA over every sample of make top_spread; the aim of 300 uA at typical was
+not reached (doc/design_failures.rst), and the fast bias line added about 40 uA. ccb was sized
+with cc1 at equal margin on the schematic (make ccb_worth): it buys 0.7 dB of gain margin for
+1.3% of UGB and 6.5% of compensation capacitance against cc1 alone, short of the bias-line
+compensation paper's gain after three recorded attempts (doc/datasheet.rst,
+doc/design_failures.rst).
 
 ### Cost of verification
 
-.ci/run on the clean clone at commit d633165 took 12 min 53 s of wall time and 4,253 s (71
-min) of CPU on 8 cores (/usr/bin/time -v: 4,194 s user, 59 s system), against the budget of 20
-minutes and 90 CPU-minutes. Of the wall time, the spec check of signoff/buffer.toml took 418 s
-and its four faults 126 s, and signoff/crossings.toml's spec check 124 s. make cputime
-(doc/runs/cputime.txt) records 88.2 s of CPU for three top runs at ss_1p08V_m40C on one core,
-29.4 s a run against the budget of 45 s. The bias_line bench costs about 4.1 s of CPU a run at
-ss_1p08V_m40C (24 runs in CI). A 15 us
-transient of the whole buffer with its logic at ss_1p08V_m40C, the length of a wake bench, took
-4.1 s of ngspice analysis and 6.4 s of CPU with signoff's netlisting (a hand run of the top
-deck cut to 15 us, before the bias-line change). doc/runs/top_budget.txt compares every top figure on CI's samples at the
-three corners with the bench's earlier and present settings on the same netlist: no figure
-moved by more than a tenth of its margin to the limit.
+.ci/run on the clean clone at commit 697b24b took 17 min 6 s of wall time and 5,242 s (87
+min) of CPU on 8 cores (/usr/bin/time -v: 5,179 s user, 63 s system), against the budget of 20
+minutes and 90 CPU-minutes; 3 CPU-minutes are left. Of the wall time, the spec check of
+signoff/buffer.toml took 510 s and its six faults 260 s, and signoff/crossings.toml's spec check
+139 s. Power-down added about 16 CPU-minutes: the logic fault's rebuild and the wake benches
+(6.5 s of CPU a run at ss_1p08V_m40C, 16 runs) and pd_state (3.5 s a run, 6 runs), and each
+top run now costs more. make cputime (doc/runs/cputime.txt) records 109.5 s of CPU for three top
+runs at ss_1p08V_m40C on one core, 36.5 s a run against the budget of 45 s (29.4 s before
+power-down). The bias_line bench costs about 4.1 s of CPU a run at ss_1p08V_m40C (24 runs).
+doc/runs/top_budget.txt compares every top figure on CI's samples at the three corners with the
+bench's earlier and present settings on the same netlist: no figure moved by more than a tenth
+of its margin to the limit.
 
-signoff/pending holds only power-down, which is later work; .ci/run prints it whole at its end.
+Power-down: the routed logic's leakage from the flow's power report is 0.16 uA at
+slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C. It runs in d_cosim, so it never reaches
+pd_current; added to it, the power-down current is at most 0.49 uA at tt_1p20V_27C and 2.09 uA
+at ff_1p32V_85C. make pd_run (doc/runs/pd_run.txt, extracted core, tt_1p20V_27C): powered down
+for 10 us after done, the buffer holds the same error (0.2127 mV) after the wake and done rises
+13.5 us after pd falls; powered down for 10 us in the search, it calibrates again to the same
+code and error, done 71.5 us after pd falls.
+
+signoff/pending is empty: every row of the specification and of the project is built and met; .ci/run prints the list whole at its end.
 
 ![drawn core](doc/plots/core_layout.png)
 
@@ -164,7 +186,7 @@ logic, then `signoff run` on each configuration in signoff/:
     make test
 
 `make powerup`, `make cputime`, `make top_spread`, `make held_spread`, `make model_fault`,
-`make ccb_worth` and `make blc_attempts` run the longer sweeps outside CI and write their results to doc/runs/ (JOBS sets
+`make ccb_worth`, `make blc_attempts` and `make pd_run` run the longer sweeps outside CI and write their results to doc/runs/ (JOBS sets
 the parallel runs of the spreads, 4 by default). `make model_parameters` rewrites the model's
 typical parameters (rtl/buffer_model_tt_1p20V_27C.svh) that the logic benches read. `make layout`
 draws the core into build/gds/core.gds, and scripts/plot_layout.py draws
@@ -200,8 +222,7 @@ in $FLOW_HOME with OpenROAD and OpenSTA, Python 3, make, patch and
 the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges the
 benches against the locked limits in signoff/buffer.limits.toml and signoff/core.limits.toml. Only a run whose last line
 reads SIGNOFF PASS is signed off. A check that fails while its item stands in signoff/pending
-gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. Power-down, the one entry there now, is
-no item of a configuration yet.
+gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. The list is empty now.
 
 ## Layout of the repository
 
