@@ -115,7 +115,7 @@ doc/power_down.rst, and the figures are in the results table (rows pd_current, p
 wake_time and wake_overshoot). The routed logic's leakage, from the flow's power report, is
 0.16 uA at slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C; it runs in d_cosim in every bench, so
 it never reaches pd_current, and it is added to pd_current here. With the larger of the two, the power-down current is at most
-0.49 uA at tt_1p20V_27C and 2.09 uA at ff_1p32V_85C (pd_state in the CI run at commit 697b24b,
+0.49 uA at tt_1p20V_27C and 2.09 uA at ff_1p32V_85C (pd_state in the CI run at commit e917039,
 extracted core).
 
 Supply current
@@ -153,7 +153,7 @@ Results
 -------
 
 The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
-sign-off runs of .ci/run on a clean clone at commit 697b24b, the run that the README's table
+sign-off runs of .ci/run on a clean clone at commit e917039, the run that the README's table
 comes from. It names each figure's configuration and source. Typical is the
 nominal run at the corner, or the mean of the samples where a row has only samples. In the
 buffer's configuration the core (amplifier, trim DAC and capacitors) is the drawn layout
@@ -208,7 +208,7 @@ and 10 pF source and takes the noise at out. The figures include the thermal noi
 resistance (18.2 nV/rtHz at 27 C). The table gives the larger of the two values at vref 0.25 and
 0.35 V, which differ by 2.3% at most (1 MHz at ss_1p08V_m40C). They come from the noise bench's
 runs in the buffer's sign-off run of .ci/run at commit d633165, before the power-down switches,
-which move the integrated figures by 0.1 uV at most (CI at commit 697b24b). The core in these runs is Magic's
+which move the integrated figures by 0.1 uV at most (CI at commit e917039). The core in these runs is Magic's
 extraction of its layout, capacitance only, with the fingers of each device joined (make
 extracted), and the other blocks are schematics.
 

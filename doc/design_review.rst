@@ -307,7 +307,8 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        wake-length transient priced before power-down starts.
      - make cputime; the README's record of CI's wall and CPU time and of a 15 us transient of
        the whole buffer. After the bias-line work: 29.4 s a top run, CI 12 min 53 s and 71
-       CPU-minutes on 8 cores.
+       CPU-minutes on 8 cores. After power-down: 36.7 s a top run, CI 17 min 53 s and 91.3
+       CPU-minutes, 1.3 over the budget, which stands in signoff/pending.
    * - P1
      - Nodes that float between rails that power-down forces apart: the start node and v2.
      - blocks pd_current and pd_level

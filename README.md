@@ -25,7 +25,7 @@ trim kept, out pulled to vss, and wakes it to a valid line well within 10 us.
 
 ## Results
 
-The figures come from .ci/run on a clean clone at commit 697b24b with an empty HOME (`make test`,
+The figures come from .ci/run on a clean clone at commit e917039 with an empty HOME (`make test`,
 which runs `signoff run` on signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml),
 which ended SIGNOFF PASS for all three. In every run the core (amplifier, trim DAC and their
 capacitors) is the drawn layout extracted by Magic with capacitance only, with the fingers of
@@ -49,7 +49,7 @@ levels and the loads each row names.
 | Buffered level error after calibration | at most 1 mV | 0.2396 mV | ss_1p08V_m40C vref=0.35 | top | met, extracted core |
 | Calibration done, 1 MHz clock cycles after reset | at most 64 cycles | 58 cycles | every corner and level | top | met, extracted core |
 | Supply current, calibration done, comparator idle | at most 600 uA | 395.93 uA | tt_1p20V_27C vref=0.35 | top | met, extracted core |
-| Offset after trim, every mismatch sample | at least -1, at most 1 mV | -0.26751 mV | ss_1p08V_m40C vref=0.35 sample 9 | top, 10 samples a corner | met, extracted core |
+| Offset after trim, every mismatch sample | at least -1, at most 1 mV | 0.27366 mV | tt_1p20V_27C vref=0.25 sample 1 | top, 10 samples a corner | met, extracted core |
 | Offset before trim, printed | printed | -2.658 to 2.094 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
 | Bias settled after the supply ramp | at most 20 us | 1.9677 us | ss_1p08V_m40C ramp_us=0.1 | startup | met, schematic |
 | Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | -0.0017 % | tt_1p20V_27C | model | met, model against extracted core |
@@ -77,13 +77,13 @@ levels and the loads each row names.
 | Logic bench failures on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
 | Unknown outputs after reset on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
 | Supply current in power-down, typical corner | at most 1 uA | 0.3307 uA | tt_1p20V_27C | pd_state | met, extracted core |
-| Supply current in power-down | at most 10 uA | 1.9248 uA | ff_1p32V_85C | pd_state | met, extracted core |
+| Supply current in power-down | at most 10 uA | 1.9255 uA | ff_1p32V_85C | pd_state | met, extracted core |
 | Output level in power-down | at most 10 mV | 0.0041 mV | ff_1p32V_85C | pd_state | met, extracted core |
 | Kit-cell inputs between 10% and 90% of vdd in power-down | at most 0 | 0 | every corner, both latch starts | pd_state | met, extracted core |
-| Power-down current, latch started each way by nodesets, difference | at most 10 nA | 0.0028 nA | ff_1p32V_85C | pd_state | met, extracted core |
-| Power-down current, latch started high by source stepping, difference | at most 10 nA | 0.0026 nA | ff_1p32V_85C (tt and ff only) | pd_state | met, extracted core |
-| Wake-up from power-down to out within 1 mV of its level | at most 10 us | 1.4254 us | ss_1p08V_m40C cload=50p vref=0.35 | wake | met, extracted core |
-| Highest out above vref during the wake-up | at most 30 mV | 12.059 mV | ff_1p32V_85C cload=50p vref=0.35 | wake | met, extracted core |
+| Power-down current, latch started each way by nodesets, difference | at most 10 nA | 0.0019 nA | ff_1p32V_85C | pd_state | met, extracted core |
+| Power-down current, latch started high by source stepping, difference | at most 10 nA | 0.0018 nA | ff_1p32V_85C (tt and ff only) | pd_state | met, extracted core |
+| Wake-up from power-down to out within 1 mV of its level | at most 10 us | 1.4253 us | ss_1p08V_m40C cload=50p vref=0.35 | wake | met, extracted core |
+| Highest out above vref during the wake-up | at most 30 mV | 12.085 mV | ff_1p32V_85C cload=50p vref=0.35 | wake | met, extracted core |
 | Output noise at 1 kHz, follower in hold | printed | 167.0 to 188.8 nV/rtHz | 1 and 50 pF, both levels, three corners | noise | measured, extracted core (stretch) |
 | Output noise at 100 kHz | printed | 29.87 to 33.98 nV/rtHz | as above | noise | measured, extracted core (stretch) |
 | Output noise at 1 MHz | printed | 24.35 to 27.06 nV/rtHz | as above | noise | measured, extracted core (stretch) |
@@ -149,18 +149,20 @@ doc/design_failures.rst).
 
 ### Cost of verification
 
-.ci/run on the clean clone at commit 697b24b took 17 min 6 s of wall time and 5,242 s (87
-min) of CPU on 8 cores (/usr/bin/time -v: 5,179 s user, 63 s system), against the budget of 20
-minutes and 90 CPU-minutes; 3 CPU-minutes are left. Of the wall time, the spec check of
-signoff/buffer.toml took 510 s and its six faults 260 s, and signoff/crossings.toml's spec check
-139 s. Power-down added about 16 CPU-minutes: the logic fault's rebuild and the wake benches
-(6.5 s of CPU a run at ss_1p08V_m40C, 16 runs) and pd_state (3.5 s a run, 6 runs), and each
-top run now costs more. make cputime (doc/runs/cputime.txt) records 109.5 s of CPU for three top
-runs at ss_1p08V_m40C on one core, 36.5 s a run against the budget of 45 s (29.4 s before
-power-down). The bias_line bench costs about 4.1 s of CPU a run at ss_1p08V_m40C (24 runs).
-doc/runs/top_budget.txt compares every top figure on CI's samples at the three corners with the
-bench's earlier and present settings on the same netlist: no figure moved by more than a tenth
-of its margin to the limit.
+.ci/run on the clean clone at commit e917039 took 17 min 53 s of wall time and 5,475 s (91.3
+min) of CPU on 8 cores (/usr/bin/time -v: 5,409 s user, 66 s system), against the budget of 20
+minutes and 90 CPU-minutes: the CPU budget is missed by 1.3 minutes, and the miss stands in
+signoff/pending. The run of the same design at commit 697b24b, with the strobe through an and2,
+took 17 min 6 s and 87.4 CPU-minutes. Of the wall time, the spec check of signoff/buffer.toml
+took 526 s and its six faults 284 s, and signoff/crossings.toml's spec check 146 s. Power-down
+added about 20 CPU-minutes: the logic bench's power-down cases (run in the logic row, in the
+flow's routed check and in two faults), the wake benches (6.5 s of CPU a run at
+ss_1p08V_m40C, 16 runs), pd_state (3.5 s a run, 5 runs), and each top run now costs more. make
+cputime (doc/runs/cputime.txt) records 110.1 s of CPU for three top runs at ss_1p08V_m40C on one
+core, 36.7 s a run against the budget of 45 s (29.4 s before power-down). The bias_line bench
+costs about 4.1 s of CPU a run at ss_1p08V_m40C (24 runs). doc/runs/top_budget.txt compares
+every top figure on CI's samples at the three corners with the bench's earlier and present
+settings on the same netlist: no figure moved by more than a tenth of its margin to the limit.
 
 Power-down: the routed logic's leakage from the flow's power report is 0.16 uA at
 slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C. It runs in d_cosim, so it never reaches
@@ -170,7 +172,7 @@ for 10 us after done, the buffer holds the same error (0.2127 mV) after the wake
 13.5 us after pd falls; powered down for 10 us in the search, it calibrates again to the same
 code and error, done 71.5 us after pd falls.
 
-signoff/pending is empty: every row of the specification and of the project is built and met; .ci/run prints the list whole at its end.
+signoff/pending holds one row of the project's own, CI's CPU time over its budget; every row of the specification is built and met. .ci/run prints the list whole at its end.
 
 ![drawn core](doc/plots/core_layout.png)
 
@@ -222,7 +224,7 @@ in $FLOW_HOME with OpenROAD and OpenSTA, Python 3, make, patch and
 the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges the
 benches against the locked limits in signoff/buffer.limits.toml and signoff/core.limits.toml. Only a run whose last line
 reads SIGNOFF PASS is signed off. A check that fails while its item stands in signoff/pending
-gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. The list is empty now.
+gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. Its one row now is the project's own (CI's CPU time) and keys no check of signoff.
 
 ## Layout of the repository
 
