@@ -3,8 +3,10 @@ CONFIG := signoff/buffer.toml
 CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 JOBS ?= 4
+# the drawn leaves, each from the kit's PCells and standard cells by its own script
+LEAVES := core cal_switches
 
-.PHONY: all build cosim netlists layout extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts pd_run plots datasheet clean
+.PHONY: all build cosim netlists layout $(addprefix layout_,$(LEAVES)) extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts pd_run plots datasheet clean
 
 all: build
 
@@ -16,19 +18,25 @@ cosim:
 netlists:
 	$(PYTHON) scripts/gen_trim_dac.py
 
-# the drawn core, from the kit's PCells and standard cells
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_core.py
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+layout: $(addprefix layout_,$(LEAVES))
 
-# magic's extraction of the drawn core, through a configuration that lists the core alone, with
-# the fingers of each device joined into one; the configurations in signoff/ simulate this netlist
+$(addprefix layout_,$(LEAVES)):
+	$(KLAYOUT) scripts/$@.py
+
+# magic's extraction of each drawn leaf, through a configuration that lists the leaves alone, with
+# the fingers of each device joined into one; the configurations in signoff/ simulate these netlists
 extracted: layout
-	$(SIGNOFF) extract scripts/extract_core.toml core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(SIGNOFF) extract scripts/extract_leaves.toml $(LEAVES)
+	for leaf in $(LEAVES); do \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$leaf.spice build/extracted/$${leaf}_merged.spice || exit 1; \
+	done
 
-# the project's own measure of LU.b and the wide-metal spacing on the drawn core
+# the project's own measure of LU.b and the wide-metal spacing on each drawn leaf
 rules: layout
-	$(PYTHON) scripts/check_rules.py build/gds/core.gds
+	for leaf in $(LEAVES); do \
+	    $(PYTHON) scripts/check_rules.py build/gds/$$leaf.gds || exit 1; \
+	done
 
 # the calibrated buffer at typical, both levels, no mismatch
 typical: build
@@ -138,11 +146,20 @@ blc_attempts: netlists
 	mkdir -p doc/runs
 	$(PYTHON) scripts/blc_attempts.py --jobs 2
 
-# datasheet plots from fresh runs, and the offsets of the last sign-off run of the buffer
+# datasheet plots from fresh runs, the offsets of the last sign-off run of the buffer and each
+# drawn leaf, through a virtual environment of their own that holds what the plot scripts import
 SIGNOFF_RUNS ?= build/signoff
-plots: build
-	$(PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration noise
-	$(PYTHON) scripts/plot_datasheet.py offset_trim --run $(SIGNOFF_RUNS)/buffer
+PLOT_PYTHON := build/plotenv/bin/python
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/plotenv
+	$(PLOT_PYTHON) -m pip install -q --no-cache-dir matplotlib numpy klayout
+
+plots: build $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration noise
+	$(PLOT_PYTHON) scripts/plot_datasheet.py offset_trim --run $(SIGNOFF_RUNS)/buffer
+	for leaf in $(LEAVES); do \
+	    GDS=build/gds/$$leaf.gds PNG=doc/plots/$${leaf}_layout.png $(PLOT_PYTHON) scripts/plot_layout.py || exit 1; \
+	done
 
 # results table of the last sign-off runs
 datasheet:

@@ -1,7 +1,8 @@
 pole of the bias line that ccb drives, over the loop's unity-gain frequency
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -18,8 +19,8 @@ xbias vdd vss ibias ibias_dac vss vdd bias
 xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi vss vdd core
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
-xsfb vss hi load inn cal_switch
-xsref vss lo vref inn cal_switch
+xswitches vdd vss hi lo load vref inn cal_switches
+xwires vss inn vref load ibias ibias_dac hi lo wires
 cl load vss {cload}
 
 * tian probe, and test currents into the line and out

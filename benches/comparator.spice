@@ -27,9 +27,9 @@ xload sampled decision vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 
-* the strobe edges set the step where the latch regenerates. A 0.25 ns ceiling elsewhere reads
-* the same decisions as 0.1 ns at a third of the cost; at 0.5 ns one run stopped at a strobe
-tran 1n 12.5u 0 0.25n
+* the breakpoints of the strobe's edges set the step where the latch regenerates; a 5 ns ceiling
+* reads the same decisions as 0.25 ns at an eighth of the cost
+tran 1n 12.5u 0 5n
 
 meas tran neg_first find v(decision) at=1.99u
 meas tran pos_before find v(decision) at=6.99u
@@ -64,7 +64,7 @@ while step_index lt 11
   let middle = (low + high)/2
   alterparam probe = $&middle
   reset
-  tran 1n 2u 0 0.25n
+  tran 1n 2u 0 5n
   let decided = v(decision)[length(v(decision)) - 1]
   set decided_level = $&decided
   setplot const

@@ -2,7 +2,8 @@ drain headroom of mnf, schematic of the core in the follower
 .include ../circuits/amplifier.spice
 .include ../circuits/trim_dac.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -21,8 +22,8 @@ xamp vdd vss vref inn out ibias trim_a trim_b vss vdd amplifier
 xdac vdd vss ibias_dac hi lo lo lo lo lo hi trim_a trim_b trim_dac
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
-xsfb vss hi out inn cal_switch
-xsref vss lo vref inn cal_switch
+xswitches vdd vss hi lo out vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac hi lo wires
 cl out vss {cload}
 
 .control

@@ -1,7 +1,8 @@
 trim code searched at one end of the temperature range and held at the other, one mismatch sample
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -23,8 +24,8 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 vhalf half 0 0
-xsfb vss hi out inn cal_switch
-xsref vss lo vref inn cal_switch
+xswitches vdd vss hi lo out vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac hi lo wires
 cl out vss {cload}
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo

@@ -197,7 +197,7 @@ class Deck:
     def run(self, name, body):
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"{name} deck of the model bench\n.include {self.header}\n.include {self.netlist}\n"
-                        f".include {self.cells}\n{body}\n.end\n")
+                        f".include {self.cells}\n.include {ROOT}/circuits/wires.spice\n{body}\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
@@ -287,7 +287,7 @@ xpart_rc rc vss vss {' '.join(amplifier['xrc'][1])}
 xpart_cc2 cc2 vss cap_cmim {' '.join(amplifier['xcc2'][1][1:])}
 xpart_r2 r2 vss vss {' '.join(amplifier['xr2'][1])}
 xpart_ccb ccb vss cap_cmim {' '.join(amplifier['xccb'][1][1:])}
-xpart_switch vss hi switch switch_b cal_switch
+xpart_switch vdd vss hi lo switch switch_b switch_b cal_switches
 {wires}
 
 .control
@@ -383,8 +383,8 @@ vref_on ref_source 0 dc 0
 rref_on ref_source ref 1k
 xbias vdd vss ibias ibias_dac vss vdd bias
 xcore vdd vss vref inn out ibias ibias_dac code5 code4 code3 code2 code1 code0 half vss vdd core
-xsfb vss fb out inn cal_switch
-xsref vss ref vref inn cal_switch
+xswitches vdd vss fb ref out vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac fb ref wires
 cl out vss 50p
 .control
 set num_threads=1

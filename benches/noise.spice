@@ -1,7 +1,8 @@
 output noise of the follower in hold
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -16,8 +17,8 @@ cpin vref vss 10p
 * follower at the middle code, half-step cell dumped as after done
 xbias vdd vss ibias ibias_dac vss vdd bias
 xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo lo vss vdd core
-xsfb vss hi out inn cal_switch
-xsref vss lo vref inn cal_switch
+xswitches vdd vss hi lo out vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac hi lo wires
 cl out vss {cload}
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo

@@ -1,4 +1,5 @@
 nonoverlap gaps and switch resistance
+.include ../circuits/wires.spice
 .param level=0.35
 .options method=gear reltol=1e-4 rshunt=1e12
 
@@ -19,18 +20,16 @@ xc_ref vref 0 cap_cmim w=82u l=82u
 vout out_src 0 {level+1m}
 xr_out out_src out 0 rppd w=0.5u l=1.9u b=0
 xc_out out 0 cap_cmim w=25.8u l=25.8u
-xs_fb 0 fb_gate out inn cal_switch
-xs_ref 0 ref_gate vref inn cal_switch
-* half-size dummy, on while s_fb is off
-xdummy_inv dummy_gate fb_gate vdd 0 sg13g2_inv_1
-xdummy inn dummy_gate inn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xswitches vdd 0 fb_gate ref_gate out vref inn cal_switches
+xwires 0 inn vref out 0 0 fb_gate ref_gate wires
 * wiring and the amplifier pair gate
 xc_inn inn 0 cap_cmim w=15.3u l=15.3u
 
 * on-resistance of s_fb at the signal level
 vprobe_a probe_a 0 {level}
 vprobe_b probe_b 0 {level+1m}
-xs_probe 0 vdd probe_a probe_b cal_switch
+* s_ref and the dummy of this copy stay off
+xprobe_switches vdd 0 vdd 0 probe_b probe_a probe_a cal_switches
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 open-loop gain and bandwidth of the core
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -19,10 +20,10 @@ xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi vss vdd core
 xtiehi hi vdd vss sg13g2_tiehi
 xtielo lo vdd vss sg13g2_tielo
 
-* dc loop through s_fb and a large rc, open above a few mHz
-xsfb vss hi out fb cal_switch
-xsref vss lo vref inn cal_switch
-rdc fb inn 10meg
+* dc loop through a large rc and s_fb, open above a few mHz
+rdc out fb 10meg
+xswitches vdd vss hi lo fb vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac hi lo wires
 cdc inn vss 1
 cl out vss {cload}
 

@@ -1,7 +1,8 @@
 small-step response of the core, outer loop closed and open
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
-.include ../circuits/cal_switch.spice
+.include ../circuits/cal_switches.spice
+.include ../circuits/wires.spice
 .param vref=0.3 cload=50p
 
 * supplies
@@ -17,8 +18,8 @@ cpin vref vss 10p
 * closed: follower through s_fb
 xbias vdd vss ibias ibias_dac vss vdd bias
 xcore vdd vss vref inn out ibias ibias_dac hi lo lo lo lo lo hi vss vdd core
-xsfb vss hi out inn cal_switch
-xsref vss lo vref inn cal_switch
+xswitches vdd vss hi lo out vref inn cal_switches
+xwires vss inn vref out ibias ibias_dac hi lo wires
 cl out vss {cload}
 
 * open: s_fb off, dc loop through a large rc as in the open-loop bench, 10 uV step
@@ -27,8 +28,8 @@ rsrc_open level_open vref_open 20k
 cpin_open vref_open vss 10p
 xbias_open vdd vss ibias_open ibias_dac_open vss vdd bias
 xcore_open vdd vss vref_open inn_open out_open ibias_open ibias_dac_open hi lo lo lo lo lo hi vss vdd core
-xsfb_open vss lo out_open fb_open cal_switch
-xsref_open vss lo vref_open inn_open cal_switch
+xswitches_open vdd vss lo lo out_open vref_open inn_open cal_switches
+xwires_open vss inn_open vref_open out_open ibias_open ibias_dac_open lo lo wires
 rdc_open out_open inn_open 10meg
 cdc_open inn_open vss 1
 cl_open out_open vss {cload}

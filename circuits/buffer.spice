@@ -1,8 +1,9 @@
 .include core.spice
 .include bias.spice
-.include cal_switch.spice
+.include cal_switches.spice
 .include comparator.spice
 .include nonoverlap.spice
+.include wires.spice
 
 .subckt buffer vdd vss vref out code5 code4 code3 code2 code1 code0 half fb_on ref_on strobe decision pd
 
@@ -26,17 +27,12 @@ xbufd decision latched vdd vss sg13g2_buf_1
 
 * calibration switches
 xnov vdd vss fb_on ref_on fb_gate ref_gate pd pd_n nonoverlap
-xsfb vss fb_gate out inn cal_switch
-xsref vss ref_gate vref inn cal_switch
-xinvd fb_gate_n fb_gate vdd vss sg13g2_inv_1
-xmdummy inn fb_gate_n inn vss sg13_lv_nmos w=0.5u l=0.13u
-* half of s_fb, takes back the channel charge s_fb throws onto inn when it opens
+xswitches vdd vss fb_gate ref_gate out vref inn cal_switches
 
 * comparator, out against vref
 xcomp vdd vss strobe_gate out vref latched pd comparator
 
-* wire loads
-xcw_inn inn vss cparasitic c=20f
-xcw_vref vref vss cparasitic c=30f
+* wires between the leaves
+xwires vss inn vref out ibias ibias_dac fb_gate ref_gate wires
 
 .ends buffer

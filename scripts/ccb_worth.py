@@ -94,7 +94,7 @@ def write_config():
     cells = {
         "core": ["core", "amplifier", "trim_dac"],
         "bias": ["bias"],
-        "cal_switch": ["cal_switch"],
+        "cal_switches": ["cal_switches"],
         "comparator": ["comparator"],
         "nonoverlap": ["nonoverlap"],
     }

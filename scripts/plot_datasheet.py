@@ -22,7 +22,7 @@ PLOTS = ROOT / "doc/plots"
 TYPICAL = "tt_1p20V_27C"
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_85C"]
 LEVELS = ["0.25", "0.3", "0.35"]
-LOADS = ["1p", "1.7p", "2.8p", "4.6p", "7.7p", "13p", "22p", "36p", "50p", "60p", "100p"]
+LOADS = ["1p", "1.7p", "2.8p", "4.6p", "7.7p", "13p", "22p", "36p", "50p", "60p", "100p", "150p", "200p"]
 REUSE = False
 
 
@@ -190,8 +190,8 @@ def phase_margin_load():
                           label=f"{corner} vref {level}" if level == "0.3" else None)
     axis.axhline(50, color="red", linewidth=0.8, label="limit 50 deg")
     axis.axvline(50, color="grey", linewidth=0.8, linestyle="-.")
-    axis.set_ylim(40, 85)
-    axis.text(48, 42, "specified range ends at 50 pF", fontsize=7, ha="right")
+    axis.set_ylim(20, 85)
+    axis.text(48, 23, "specified range ends at 50 pF", fontsize=7, ha="right")
     axis.set_xlabel("load (pF); dotted vref 0.25 V, dashed 0.35 V")
     axis.set_ylabel("phase margin (deg)")
     axis.set_title(f"phase margin against load, unity gain\nnominal runs, {source(out, 'loop_gain')}", fontsize=10)

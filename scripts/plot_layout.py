@@ -24,7 +24,7 @@ view.zoom_box(box.enlarged(1, 1))
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 view.save_image(PNG, WIDTH, height)
 
-area = box.width() * box.height()
-print(f"core width = {box.width():.2f} um")
-print(f"core height = {box.height():.2f} um")
-print(f"core area = {area:.0f} um2")
+name = cell.name
+print(f"{name} width = {box.width():.2f} um")
+print(f"{name} height = {box.height():.2f} um")
+print(f"{name} area = {box.width() * box.height():.0f} um2")
