@@ -4,9 +4,9 @@ CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 JOBS ?= 4
 # the drawn leaves, each from the kit's PCells and standard cells by its own script
-LEAVES := core cal_switches
+LEAVES := core cal_switches nonoverlap
 
-.PHONY: all build cosim netlists layout $(addprefix layout_,$(LEAVES)) extracted rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts pd_run plots datasheet clean
+.PHONY: all build cosim netlists layout $(addprefix layout_,$(LEAVES)) extracted $(addprefix extracted_,$(LEAVES)) rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts pd_run plots datasheet clean
 
 all: build
 
@@ -26,11 +26,11 @@ $(addprefix layout_,$(LEAVES)):
 
 # magic's extraction of each drawn leaf, through a configuration that lists the leaves alone, with
 # the fingers of each device joined into one; the configurations in signoff/ simulate these netlists
-extracted: layout
-	$(SIGNOFF) extract scripts/extract_leaves.toml $(LEAVES)
-	for leaf in $(LEAVES); do \
-	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$leaf.spice build/extracted/$${leaf}_merged.spice || exit 1; \
-	done
+extracted: $(addprefix extracted_,$(LEAVES))
+
+$(addprefix extracted_,$(LEAVES)): extracted_%: layout_%
+	$(SIGNOFF) extract scripts/extract_leaves.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice build/extracted/$*_merged.spice
 
 # the project's own measure of LU.b and the wide-metal spacing on each drawn leaf
 rules: layout

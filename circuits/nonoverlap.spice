@@ -18,8 +18,4 @@ xdelay_out fb_delayed fb_slow vdd vss sg13g2_buf_1
 xfb_and fb_gate fb_on fb_delayed vdd vss sg13g2_and2_1
 xdelayed_inv fb_delayed_b fb_delayed vdd vss sg13g2_inv_1
 xref_and ref_gate ref_on fb_delayed_b vdd vss sg13g2_and2_1
-
-xcw_delayed fb_delayed vss cparasitic c=2f
-xcw_buffered fb_buffered vss cparasitic c=2f
-xcw_delayed_b fb_delayed_b vss cparasitic c=1f
 .ends nonoverlap

@@ -12,6 +12,7 @@ python3 tests/test_model.py || status=1
 python3 tests/test_datasheet_table.py || status=1
 python3 tests/test_run_table.py || status=1
 python3 tests/test_merge_fingers.py || status=1
+python3 tests/test_leaf_decks.py || status=1
 tests/test_logic_runner.sh || status=1
 
 if [ "$status" -eq 0 ]; then
