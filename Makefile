@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 PYTHON ?= python3
 JOBS ?= 4
 # the drawn leaves, each from the kit's PCells and standard cells by its own script
-LEAVES := core cal_switches nonoverlap
+LEAVES := core cal_switches nonoverlap comparator
 
 .PHONY: all build cosim netlists layout $(addprefix layout_,$(LEAVES)) extracted $(addprefix extracted_,$(LEAVES)) rules typical test unit signoff powerup cputime top_spread held_spread model_parameters model_fault ccb_worth blc_attempts pd_run plots datasheet clean
 
@@ -158,7 +158,8 @@ plots: build $(PLOT_PYTHON)
 	$(PLOT_PYTHON) scripts/plot_datasheet.py open_loop loop_gain phase_margin_load psrr calibration noise
 	$(PLOT_PYTHON) scripts/plot_datasheet.py offset_trim --run $(SIGNOFF_RUNS)/buffer
 	for leaf in $(LEAVES); do \
-	    GDS=build/gds/$$leaf.gds PNG=doc/plots/$${leaf}_layout.png $(PLOT_PYTHON) scripts/plot_layout.py || exit 1; \
+	    width=600; [ $$leaf = core ] && width=1000; \
+	    GDS=build/gds/$$leaf.gds PNG=doc/plots/$${leaf}_layout.png WIDTH=$$width $(PLOT_PYTHON) scripts/plot_layout.py || exit 1; \
 	done
 
 # results table of the last sign-off runs

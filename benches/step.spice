@@ -41,7 +41,9 @@ xtielo lo vdd vss sg13g2_tielo
 set num_threads=1
 
 save out out_open
-tran 1n 4u 0 1n
+* a 5 ns ceiling keeps 30 points a period at the crossover; 1 ns read the same ringing to 1% at
+* more than twice the cost
+tran 1n 4u 0 5n
 
 * closed loop: anything left 2 us after the step is ringing that did not decay
 meas tran closed_pp pp v(out) from=3u to=4u

@@ -15,6 +15,10 @@ xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xin_p integ_p gate_n tail vdd sg13_lv_pmos w=4u l=2u ng=2
 xin_n integ_n gate_p tail vdd sg13_lv_pmos w=4u l=2u ng=2
 
+* end fingers of the cross-quad, as wide and long as the pair's, gate and outer strip on vdd; two a side
+xdummy_p integ_p vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xdummy_n integ_n vdd vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+
 * regeneration, minimum length for speed
 xlatch_pp out_p out_n integ_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xlatch_pn out_n out_p integ_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -42,9 +46,4 @@ xreset_nand decision_b reset_b decision vdd vss sg13g2_nand2_1
 xpd_state decision pd vss vss sg13_lv_nmos w=1u l=0.13u
 xpd_dummy decision_b vss vss vss sg13_lv_nmos w=1u l=0.13u
 
-xcw_tail tail vss cparasitic c=2f
-xcw_ip integ_p vss cparasitic c=2f
-xcw_in integ_n vss cparasitic c=2f
-xcw_op out_p vss cparasitic c=3f
-xcw_on out_n vss cparasitic c=3f
 .ends comparator

@@ -236,5 +236,10 @@ Limits
 
 A transient run in ngspice is noiseless. The 2 pF input capacitors set a sampled noise of about
 45 uV rms a side at 27 C, which is not simulated and is divided by the integration gain like the
-offset. The comparator testbench uses a tmax of 0.2 ns because the first strobe at
-ff_1p32V_85C with vref at 0.25 V stopped with a timestep too small at the default step.
+offset. The comparator testbench takes a largest step of 5 ns, with the strobe's edges as
+breakpoints; it reads the same decisions as at 0.25 ns at every corner and crossing, and the
+crossed-gate fault still decides wrongly at every corner, at an eighth of the CPU time. The
+searched offset (offset_mv) starts each step of its search from an operating point in which the
+SR latch sits at its symmetric point, so which way the latch falls at the first strobe moves it by
+a few steps of the search (0.02 mV each); doc/runs/comparator_offset.txt has the drawn cell against
+its schematic.

@@ -4,7 +4,7 @@ Design review
 The table keeps the failing cases found in the plan before design work (R1 to R10), in a
 second reading of the plan (S1 to S3), in the review of the first cut on the schematic (L1 to
 L6), in the review of the signed-off drawn core (D1 to D8) and in the reading of the plan for
-the verification budget, the bias line and power-down (N1 to N5), and in the reading of the plan for power-down (P1 to P5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+the verification budget, the bias line and power-down (N1 to N5), in the reading of the plan for power-down (P1 to P5), in the review of the verification-budget work (V1 to V3) and in the reading of the plan to draw every block (B1 to B5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
 name refers to signoff/buffer.toml or the locked limits it includes, unless it names
 signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
@@ -340,3 +340,66 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        flip-flops and a wake count of 12 cycles runs before cycle 1 of the new calibration.
      - The logic bench (pd in every phase of the search, clock running and stopped); make
        pd_run (doc/runs/pd_run.txt).
+   * - V1
+     - Cutting the output stage's current took the phase margin at heavy loads (42 deg at
+       100 pF and 30 deg at 200 pF at ss_1p08V_m40C_bcs).
+     - costs the line's range
+     - None required inside the specified 1 to 50 pF; the heavy-load margins are printed so that
+       every CI run shows them, and the datasheet plots the phase margin from 1 to 200 pF.
+     - Rows phase_margin_heavy and gain_margin_heavy (stretch, no limit) at 100 and 200 pF,
+       both levels, the three corners and the crossings; doc/plots/phase_margin_load.png.
+   * - V2
+     - make plots imported matplotlib, which nothing installed.
+     - blocks a newcomer
+     - make plots makes a virtual environment of its own in build/plotenv and installs
+       matplotlib, numpy and klayout there.
+     - make plots on a clean clone with an empty HOME.
+   * - V3
+     - The held code's spread is random, and the 0.5 mV step sets a third of it.
+     - costs the offset in use
+     - None required; a finer step or a pair whose mismatch drifts less is recorded as a goal.
+     - make held_spread after every change to the amplifier (doc/runs/held_spread.txt).
+   * - B1
+     - The switches were one NMOS cell, with the dummy and its inverter loose in the buffer and
+       copied into some benches, so a drawn switch cell would have been judged beside a
+       schematic dummy.
+     - blocks the switch rows
+     - circuits/cal_switches.spice holds s_fb, s_ref, the half-size dummy and its inverter; the
+       buffer and every bench use it, and it is drawn and listed as one leaf. signoff's LVS
+       compares the dummy (its gate is not on inn, so it is not a shorted dummy).
+     - tests/test_leaf_decks.py; doc/runs/switch_cell.txt (every changed bench before and after,
+       largest change 0.14 of a tenth of a margin); row switch_charge_step in
+       signoff/switches.toml on the extracted leaf.
+   * - B2
+     - A device probe voids a bench once its cell is extracted.
+     - blocks dac_tracking and mnf_saturation
+     - headroom keeps the schematic amplifier for mnf's vdsat, a device quantity, and its row
+       says so. bias_tc still probes the start-up device of the bias generator, which is not
+       drawn yet; that part stays open until the generator is drawn.
+     - Open for the bias generator. bias_tc and headroom run on the extracted switches and core
+       at every corner in CI.
+   * - B3
+     - The extracted comparator's own offset could exceed the 0.2 mV that its rows resolve.
+     - blocks comparator_resolves_high and _low
+     - Drawn symmetric: the pair as a cross-quad with end fingers on vdd, the latch mirrored,
+       integ_p and integ_n, out_p and out_n and decision crossed twice each with the second
+       crossing the first's mirror image, vss shields, the strobe route fed from the axis, and
+       xpd_state behind the kit cells with xpd_dummy mirrored. Four drafts missed or passed
+       only at one corner before that (doc/runs/comparator_offset.txt).
+     - comparator_resolves_high, _low and comparator_idle on the extracted leaf at the three
+       corners and the crossings; row comparator_drawn_resolves_high in signoff/comparator.toml;
+       offset_mv drawn against schematic in doc/runs/comparator_offset.txt.
+   * - B4
+     - Leaves left per finger would break the CPU budget.
+     - blocks landing
+     - Every drawn leaf is simulated from its extraction with the fingers of each device joined
+       (make extracted_LEAF); the bias generator's part stays open until it is drawn.
+     - make cputime after the leaves; the README's record of CI's wall and CPU time.
+   * - B5
+     - The wires between leaves reached no AC row; nothing loaded ibias.
+     - costs gain margin
+     - circuits/wires.spice holds each wire's estimated length and capacitance (inn, vref, out,
+       ibias, ibias_dac, fb_gate, ref_gate) and is used by the buffer and every bench that joins
+       two leaves; the bias generator's wires stay estimates until the macro is assembled.
+     - tests/test_leaf_decks.py; doc/runs/wires.txt (loop_gain with and without it: at most
+       0.061 dB of gain margin and 0.09 deg of phase margin).

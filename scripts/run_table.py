@@ -3,7 +3,8 @@
 
 spread: every run's figures, then the mean, sigma and extremes of each figure over the mismatch
 samples of each corner and level. compare: two sets of runs of one bench side by side, each
-figure's change against a tenth of its margin to the limit.
+figure's change against a tenth of its margin to the limit. rows: the rows of two signoff runs
+(their spec/values.csv) side by side, corner by corner, the least and greatest value of each.
 """
 
 import argparse
@@ -124,18 +125,59 @@ def compare(before, after, names, limits):
     return lines, moved
 
 
+def row_values(folder):
+    """Values by row and corner from a signoff run's spec/values.csv."""
+    path = pathlib.Path(folder) / "spec/values.csv"
+    if not path.exists():
+        raise Failed(f"{path} does not exist")
+    table = {}
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise Failed(f"{path}: unreadable line {line!r}")
+        row, where, text, unit, _ = fields
+        try:
+            number = float(text)
+        except ValueError:
+            raise Failed(f"{path}: {row} at {where} reads {text!r}") from None
+        corner = where.split()[0]
+        table.setdefault((row, corner), {"unit": unit, "values": []})["values"].append(number)
+    return table
+
+
+def rows(before, after):
+    old, new = row_values(before), row_values(after)
+    lines = ["row corner points before_least before_greatest after_least after_greatest unit"]
+    for key in sorted(set(old) | set(new)):
+        if key not in old or key not in new:
+            lines.append(f"{key[0]} {key[1]} only in the {'earlier' if key in old else 'later'} run")
+            continue
+        first, second = old[key]["values"], new[key]["values"]
+        count = f"{len(first)}" if len(first) == len(second) else f"{len(first)}/{len(second)}"
+        lines.append(f"{key[0]} {key[1]} {count} {min(first):.5g} {max(first):.5g} {min(second):.5g} "
+                     f"{max(second):.5g} {new[key]['unit'] or '-'}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["spread", "compare"])
-    parser.add_argument("--bench", required=True)
-    parser.add_argument("--figures", required=True, help="comma-separated figure names")
+    parser.add_argument("mode", choices=["spread", "compare", "rows"])
+    parser.add_argument("--bench")
+    parser.add_argument("--figures", help="comma-separated figure names")
     parser.add_argument("--runs", nargs="+", required=True, help="signoff sim output folders")
     parser.add_argument("--against", nargs="+", help="the folders of the earlier runs, for compare")
     parser.add_argument("--limit", nargs="*",
                         help="NAME=LOW:HIGH[@CORNER], the limit that a figure's margin is taken to, at one corner if named")
     args = parser.parse_args(argv)
-    names = args.figures.split(",")
     try:
+        if args.mode == "rows":
+            if len(args.runs) != 1 or not args.against or len(args.against) != 1:
+                raise Failed("rows takes one signoff run in --runs and one in --against")
+            print("\n".join(rows(args.against[0], args.runs[0])))
+            return 0
+        if not args.bench or not args.figures:
+            raise Failed(f"{args.mode} needs --bench and --figures")
+        names = args.figures.split(",")
         if args.mode == "spread":
             failures = []
             runs = runs_of(args.runs, args.bench, names, failures)

@@ -59,6 +59,20 @@ def main():
     status, _, _ = run("missing.spice")
     tally.check("a missing netlist fails", status == 1)
 
+    status, text, _ = run("bodies.spice")
+    caps = {words[0]: (frozenset(words[1:3]), merge_fingers.value(words[3]))
+            for words in (line.split() for line in text.splitlines()) if words and words[0].startswith("C")}
+    tally.check("a body's capacitor to ground goes half to each end of its resistor",
+                caps.get("C0_0") == (frozenset(("in", "vss")), 2e-15) and caps.get("C0_1") == (frozenset(("out", "vss")), 2e-15))
+    tally.check("a body's capacitor to one end of its resistor goes half across the resistor",
+                caps.get("C1_0") == (frozenset(("in", "out")), 0.5e-15) and "C1_1" not in caps)
+    tally.check("the body's resistor is the one that couples to it most",
+                caps.get("C2_0") == (frozenset(("in", "g")), 0.1e-15))
+    tally.check("a capacitor between two bodies goes a quarter to each pair of ends",
+                caps.get("C3_0") == (frozenset(("in", "g")), 0.1e-15) and caps.get("C3_3") == (frozenset(("out", "vdd")), 0.1e-15))
+    tally.check("a floating net that couples to no resistor keeps its tie",
+                "Rfloat2 net_7_8 0 1e15" in text and "C5 net_7_8 vss 1f" in text and "Rfloat0" not in text)
+
     return tally.close()
 
 
