@@ -76,7 +76,7 @@ top_spread: build
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 30 -j $(JOBS) --out build/top_spread/$$corner > /dev/null || true; \
 	done
-	{ echo 'top bench, 30 mismatch samples at each corner and level, extracted core (make top_spread)'; \
+	{ echo 'top bench, 30 mismatch samples at each corner and level, extracted core, switches, nonoverlap block and comparator (make top_spread)'; \
 	  $(PYTHON) scripts/run_table.py spread --bench top --figures $(TOP_FIGURES) \
 	    --runs $(addprefix build/top_spread/,$(CORNERS)); } > doc/runs/top_spread.txt; \
 	status=$$?; tail -n 1 doc/runs/top_spread.txt; exit $$status
@@ -88,7 +88,7 @@ held_spread: build
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) held_mismatch --corner $$corner --samples 40 -j $(JOBS) --out build/held_spread/$$corner > /dev/null || true; \
 	done
-	{ echo 'held_mismatch, 40 mismatch samples at each corner and level, extracted core (make held_spread)'; \
+	{ echo 'held_mismatch, 40 mismatch samples at each corner and level, extracted core, switches, nonoverlap block and comparator (make held_spread)'; \
 	  $(PYTHON) scripts/run_table.py spread --bench held_mismatch \
 	    --figures held_cold_to_hot_mv,held_hot_to_cold_mv,code_cold,code_hot \
 	    --runs $(addprefix build/held_spread/,$(CORNERS)); } > doc/runs/held_spread.txt; \

@@ -198,6 +198,21 @@ offset_untrimmed and offset_trimmed).
 
 The drawn core, 134.1 um by 131.1 um (17,583 um2).
 
+.. image:: plots/comparator_layout.png
+
+The drawn comparator, 100.60 um by 41.22 um (4,147 um2), symmetric about its vertical axis with
+the input filters' MIMs at the sides.
+
+.. image:: plots/nonoverlap_layout.png
+
+The drawn nonoverlap block, 79.94 um by 9.30 um (743 um2): seven kit cells on one row, the delay
+MIM at the left and the 78 um delay resistor under the row.
+
+.. image:: plots/cal_switches_layout.png
+
+The drawn calibration switches, 5.47 um by 4.39 um (24 um2): the dummy's inverter, s_fb, the
+dummy and s_ref in one row.
+
 Output noise
 ------------
 

@@ -448,3 +448,80 @@ Cost of the comparator bench
    missed. At 0.25 ns that run resolves (about 41 s against 102 s at 0.1 ns), the clean bench
    passes at the three corners and the three crossings, and the crossed-gate fault runs to its
    end and decides wrongly in all six runs at the three corners.
+   Later the comparator runs took about 19 of CI's 91 CPU-minutes. A 5 ns ceiling, with the
+   strobe's edges as breakpoints, read the same decisions at the three corners and the three
+   crossings, the idle current within 4% and the kickback within 0.3%, and the crossed-gate
+   fault still decided wrongly in all its runs, at 5.3 s a run at ss_1p08V_m40C against 44.5 s.
+   The step bench likewise went from a 1 ns to a 5 ns ceiling (22.7 to 9.8 s of CPU for two
+   runs at ss_1p08V_m40C) with the ringing figures within 1% of their values.
+
+Drawn leaves
+------------
+
+A shared drawing helper inserted a cell into itself
+   Moving the core's drawing helpers into scripts/layout_common.py made KLayout abort in its
+   topological sort as soon as a kit standard cell was copied in. The helpers' target cell was
+   a module variable named cell, and place() has a parameter of that name, so place() inserted
+   each PCell into itself. The target is now named target, and the core's GDS is unchanged
+   (compared shape for shape with the one drawn before the move).
+
+The model bench lost the wire subcircuit
+   The model bench builds its decks from other benches' bodies and drops their includes, so
+   its operating-point deck stopped on 'unknown subckt' once the benches instantiated the wire
+   subcircuit. Each deck of the model bench now includes circuits/wires.spice itself.
+
+A configuration that names its own extraction cannot make the first one
+   signoff extract on a leaf's own configuration stops while the merged netlist that its
+   extracted key names does not exist yet. The first extraction of each leaf goes through
+   scripts/extract_leaves.toml, which has no extracted key, and make extracted_LEAF then joins
+   the fingers.
+
+Schematic faults no longer reach a drawn leaf
+   The planted fault that shortens the nonoverlap block's delay resistor patched the
+   schematic alone. Once the block was drawn, the rows simulate its extraction, and signoff
+   refused that extraction against the patched schematic, so the row had no value and the
+   fault was counted by an error, not by a figure. The fault now drops the digit in the
+   schematic and the layout alike and rebuilds the leaf (make extracted_nonoverlap); the gaps
+   then read 0.72 and 0.81 ns at tt_1p20V_27C against the 1 ns limit.
+
+DRC of the nonoverlap block's first cut
+   Three errors: the ptap's pSD stood 0.2 um from a kit cell's rail pSD (pSD.b asks 0.31 um), a
+   via pad stuck out of the or2's B pin and left a 0.07 um notch in Metal1 (M1.b), and a
+   0.2 um Metal2 column centred off the 5 nm grid snapped to 0.195 um (M2.a). The gap is
+   filled with pSD, the via moved onto the pin's wide arm, and every via centre lies on the
+   grid.
+
+Charge step read too late
+   The first switch_step bench read inn 40 ns after s_fb opened; at ff_1p32V_85C the floating
+   inn drifts about 0.1 uV/ns from leakage, which added 3.5 uV. The bench reads 10 ns after
+   the opening.
+
+A floating resistor body stopped the comparator's search
+   With the drawn comparator, one step of the offset search at tt_1p20V_27C (vref 0.3 V, the
+   input 0.31 mV below vref) stopped with 'timestep too small' 4 ns after the strobe, at every
+   step ceiling from 0.25 to 5 ns and with every tolerance and option tried. Magic leaves the
+   body of each input filter's rppd as a net of its own, tied to ground through 1e15 ohm, with
+   5.4 fF to the substrate and 50 aF to strobe_b; tied through 1 Gohm instead, the run went
+   through. scripts/merge_fingers.py now moves each body's capacitors half to each end of its
+   resistor, which removes the floating nets of the core, the nonoverlap block and the
+   comparator and keeps their capacitance.
+
+Comparator offset from unequal wiring
+   On the schematic at tt_1p20V_27C, vref 0.3 V, a femtofarad to ground on integ moves the
+   offset by 21 mV at the latch (out 5.5 mV/fF), and a coupling from integ_p to out_n or from
+   out_p to strobe_b by about 30 mV/fF, so a few attofarads decide the 0.2 mV rows. The first
+   draft crossed each pair of latch nets once on the axis, and the net on the lower metal
+   carried 22 aF more: resolve_pos read 0 at tt_1p20V_27C and the offset +0.28 mV. A trimming
+   stub balanced one corner only, and two crossings with the layers swapped still saw
+   different neighbours (resolve_neg 0 at ff_1p32V_85C, vref 0.25 V). Drawing the second
+   crossing of each pair as the first one's mirror image in y, shielding the crossings with
+   vss at equal distances, feeding strobe_b from the axis, doubling the ntap bar under the
+   gates' crossing and moving the strobe inverter 8 um away from decision passed at every
+   corner (doc/runs/comparator_offset.txt).
+
+Kit cells sharing a rail in the comparator
+   The inverters and the nands of the SR latch first shared one vdd rail with contacts 15 nm
+   apart, which merged into bars (CntB.a1). The nands now sit one contact pitch from the
+   inverters. Cell origins off the 5 nm grid were snapped by place() and left a 0.195 um
+   Metal2 line (M2.a), and a TopMetal1 tab against the MIM plate was narrower than 1.64 um
+   (TM1.a); the origins are on the grid and the tab is wider.

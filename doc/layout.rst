@@ -1,5 +1,16 @@
-Drawn core
-==========
+Layout
+======
+
+The core, the calibration switches, the nonoverlap block and the comparator are drawn, each as
+a leaf cell by a short script of its own that shares the drawing helpers of
+scripts/layout_common.py (rectangles, via stacks, PCell and standard-cell placement, tap bars
+and a row of MOS fingers). Every configuration simulates each leaf from Magic's extraction,
+capacitance only, with the fingers of each device joined and the bodies of poly resistors spread
+onto their ends (``make extracted``, scripts/merge_fingers.py). The bias generator is still a
+schematic, and the wires between the leaves are the stated capacitors of circuits/wires.spice.
+
+Core
+----
 
 The core (amplifier, trim DAC, cc1, cc2, ccb, rc and r2) is drawn by scripts/layout_core.py,
 which places the kit's PCells (SG13_dev) and, for the seven steering inverters, the kit's
@@ -11,7 +22,7 @@ holds the two together.
 .. image:: plots/core_layout.png
 
 Floor plan
-----------
+~~~~~~~~~~
 
 The trim DAC's unit array sits at the bottom, with the steering switches and their inverters
 above it. The NMOS row of the amplifier follows, then the PMOS row, whose height above the NMOS
@@ -51,7 +62,7 @@ core.area_um2 of ``signoff run signoff/core.toml``. The PMOS row, with the ten f
 sets the width.
 
 Matching
---------
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +84,7 @@ The dummies of the DAC have their own poly on vdd and those of the mirror sit on
 netgen drops a dummy only when its gate, source and drain share one net.
 
 Ports
------
+~~~~~
 
 Every port is labelled on metal in the top cell, in the order of circuits/core.spice.
 
@@ -96,7 +107,7 @@ Every port is labelled on metal in the top cell, in the order of circuits/core.s
      - Metal4 lines from the left edge
 
 Checks
-------
+~~~~~~
 
 signoff/core.toml (kind analog) runs the kit's DRC deck, LVS (Magic and netgen) and the
 extraction of capacitance, then holds core_phase_margin on the extracted core at the three
@@ -131,3 +142,99 @@ following.
      - worst N+ to substrate tie 10.95 um, limit 20 um
    * - wide-metal spacing (check_rules.py)
      - no violation on Metal1 to Metal5 and TopMetal2
+
+Calibration switches
+--------------------
+
+scripts/layout_cal_switches.py draws circuits/cal_switches.spice in one row: the inverter that
+drives the dummy at the left end, then s_fb, the dummy and s_ref, all in the same orientation,
+with the inn sides of s_fb and s_ref facing the dummy. inn is a short Metal1 comb under the row,
+1.7 um or more from the gate wires, which leave above the row. vss and vdd run along the
+inverter's rails, with a ptap bar under vss.
+
+.. image:: plots/cal_switches_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - size
+     - 5.47 um by 4.39 um (24 um2)
+   * - DRC (kit deck)
+     - no violation
+   * - LVS
+     - 5 devices and 7 ports match; the dummy is compared, because its gate is not on inn
+   * - extracted wiring capacitance
+     - 3.3 fF, of which 37 aF couple inn to fb_gate_n and 11 aF to fb_gate
+   * - switch_charge_step (signoff/switches.toml)
+     - +0.012 to +0.084 mV on the extracted cell against -0.133 to -0.009 mV on the schematic,
+       limit ±0.5 mV; without the dummy the schematic gives -2.3 to -3.6 mV
+   * - LU.b (check_rules.py)
+     - worst N+ to substrate tie 1.70 um
+
+Nonoverlap block
+----------------
+
+scripts/layout_nonoverlap.py places the block's seven kit cells abutted on the kit's CoreSite
+row, the delay MIM at the left end of the row and the delay rppd as one straight strip of 78 um
+under it. Nets between cells run in Metal2 columns to three Metal3 tracks above the row.
+
+.. image:: plots/nonoverlap_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - size
+     - 79.94 um by 9.30 um (743 um2); the resistor sets the width
+   * - DRC (kit deck)
+     - no violation
+   * - LVS
+     - 36 devices (34 MOS, one rppd, one cap_cmim) and 8 ports match
+   * - extracted wiring capacitance
+     - 40.3 fF, of which 4.7 fF sit on fb_slow beside the 0.1 pF MIM
+   * - nonoverlap_block_fb_to_ref and _ref_to_fb (signoff/nonoverlap.toml)
+     - 2.86 to 5.29 ns on the extracted block against 2.73 to 5.05 ns on the schematic, about
+       5% longer at every corner, limits 1 to 10 ns
+   * - LU.b (check_rules.py)
+     - worst N+ to substrate tie 1.29 um
+
+Comparator
+----------
+
+scripts/layout_comparator.py draws the comparator symmetric about one vertical axis. The input
+pair is a cross-quad with an end finger on vdd at each side (xdummy_p and xdummy_n in the
+schematic), the latch's cross-coupled pairs and reset devices are mirrored, and integ_p and
+integ_n, out_p and out_n, and decision and decision_b each cross the axis twice, the second
+crossing drawn as the mirror image of the first so that both nets see the same neighbours. vss
+shields stand at equal distances from the crossings, strobe_b is fed from the axis, and the
+strobe inverter sits 8 um from the decision lines. The SR latch's kit cells are mirrored, with
+xpd_state behind them and xpd_dummy in its mirror place. The two input filters, each an rppd
+strip and a 36.5 um MIM, stand at the two sides.
+
+.. image:: plots/comparator_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - size
+     - 100.60 um by 41.22 um (4,147 um2); the two MIMs set the width
+   * - DRC (kit deck)
+     - no violation
+   * - LVS
+     - 33 devices and 7 ports match
+   * - extracted wiring capacitance
+     - 96.2 fF
+   * - comparator_drawn_resolves_high (signoff/comparator.toml)
+     - right at the three corners, vref 0.3 V
+   * - searched offset (offset_mv)
+     - -0.127 to +0.049 mV drawn against -0.010 to +0.049 mV on the schematic
+       (doc/runs/comparator_offset.txt); the search's step is 0.02 mV
+   * - planted fault
+     - comparator_pair_crossed (the pair's gates crossed in the layout) caught by LVS
+   * - LU.b (check_rules.py)
+     - worst N+ to substrate tie 2.20 um

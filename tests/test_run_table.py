@@ -80,6 +80,19 @@ def main():
                           "--runs", str(CASES / "after"), "--against", str(CASES / "before"), "--limit", "offset_mv"])
     tally.check("compare fails on a limit without bounds", status == 2)
 
+    # rows of two sign-off runs side by side, corner by corner
+    lines = run_table.rows(CASES / "before", CASES / "after")
+    tally.check("rows: least and greatest of each side at one corner",
+                "dc_gain tt 2 80.5 81.5 80.25 81.75 dB" in lines)
+    tally.check("rows: another corner apart", "dc_gain ss 1 79 79 78.5 78.5 dB" in lines)
+    tally.check("rows: a row of one run only is named", "gap tt only in the earlier run" in lines
+                and "ugb tt only in the later run" in lines)
+    try:
+        run_table.rows(CASES / "before", CASES / "missing")
+        tally.check("rows: a run without values fails", False)
+    except run_table.Failed:
+        tally.check("rows: a run without values fails", True)
+
     return tally.close()
 
 
