@@ -482,7 +482,12 @@ Schematic faults no longer reach a drawn leaf
    refused that extraction against the patched schematic, so the row had no value and the
    fault was counted by an error, not by a figure. The fault now drops the digit in the
    schematic and the layout alike and rebuilds the leaf (make extracted_nonoverlap); the gaps
-   then read 0.72 and 0.81 ns at tt_1p20V_27C against the 1 ns limit.
+   then read 0.72 and 0.81 ns at tt_1p20V_27C against the 1 ns limit. The crossed comparator
+   gates were moved the same way when the comparator was drawn, but the latch-state fault,
+   which types xpd_state's gate on vss, was missed, and the clean-clone CI run at commit 8ee1bba
+   failed on it (no value instead of a failed row). It now changes the layout too, tying the
+   gate to the vss rail as the dummy's is and leaving the pd line open, and pd_latch_sources reads
+   48,422 nA at tt_1p20V_27C against the 10 nA limit.
 
 DRC of the nonoverlap block's first cut
    Three errors: the ptap's pSD stood 0.2 um from a kit cell's rail pSD (pSD.b asks 0.31 um), a
