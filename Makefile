@@ -21,8 +21,10 @@ netlists:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 layout: $(addprefix layout_,$(LEAVES))
 
+# the kit's PCell library writes its preprocessed code into the temporary folder under fixed
+# names, so each drawing takes a folder of its own; builds of planted faults run side by side
 $(addprefix layout_,$(LEAVES)):
-	$(KLAYOUT) scripts/$@.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) scripts/$@.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # magic's extraction of each drawn leaf, through a configuration that lists the leaves alone, with
 # the fingers of each device joined into one; the configurations in signoff/ simulate these netlists

@@ -530,3 +530,10 @@ Kit cells sharing a rail in the comparator
    inverters. Cell origins off the 5 nm grid were snapped by place() and left a 0.195 um
    Metal2 line (M2.a), and a TopMetal1 tab against the MIM plate was narrower than 1.64 um
    (TM1.a); the origins are on the grid and the tab is wider.
+
+Concurrent fault builds shared the kit's temporary files
+   In the clean-clone CI run at commit 7820448 two planted faults rebuilt the comparator side by
+   side, and one build stopped in the kit's PCell library: it writes each PCell's preprocessed
+   code into the temporary folder under a fixed name (rfnmosHV_code_pre.py) and deletes it after
+   loading, so the other build found it gone. Each drawing now runs with a temporary folder of
+   its own (make layout_LEAF).
