@@ -153,13 +153,15 @@ Results
 -------
 
 The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
-sign-off runs of .ci/run on a clean clone at commit e917039, the run that the README's table
+sign-off runs of .ci/run on a clean clone at commit 25b1db0, the run that the README's table
 comes from. It names each figure's configuration and source. Typical is the
 nominal run at the corner, or the mean of the samples where a row has only samples. In the
-buffer's configuration the core (amplifier, trim DAC and capacitors) is the drawn layout
-extracted by Magic with capacitance only, and the bias generator, switches, comparator and
-nonoverlap block are schematics. The headroom row simulates the core's schematic, the model row
-compares the model with the extracted core, and the logic rows run in Icarus.
+buffer's configuration the core (amplifier, trim DAC and capacitors), the calibration switches,
+the nonoverlap block and the comparator are drawn layouts extracted by Magic with capacitance
+only, and the bias generator is a schematic. The headroom row simulates the core's amplifier as
+a schematic, the model row compares the model with the extracted core and switches, and the
+logic rows run in Icarus. The leaves' own configurations (switches, nonoverlap and comparator)
+passed in the same run; the README gives their rows.
 
 .. include:: datasheet_table.rst
 
@@ -212,6 +214,17 @@ MIM at the left and the 78 um delay resistor under the row.
 
 The drawn calibration switches, 5.47 um by 4.39 um (24 um2): the dummy's inverter, s_fb, the
 dummy and s_ref in one row.
+
+Against their schematics, in the clean-clone CI run at commit 25b1db0 and a run of the same
+configurations with the three leaves as schematics (doc/runs/leaves_extracted.txt), the drawn
+nonoverlap block lengthens both gaps by 9 to 11%, the drawn comparator draws up to 19% less idle
+current and still resolves ±0.2 mV at every corner, PSRR at 100 kHz falls by up to 1.1 dB and
+the wake overshoot moves by up to 1.2%. The open-loop ringing figure and the power-down latch
+difference, both far below their limits, move by up to 20% and a factor of two, the trimmed
+offsets take new mismatch draws with the comparator's extracted devices, and the other rows move
+by less than 0.5% of their values. The switches' charge step on inn reads
++0.012 to +0.084 mV drawn against -0.133 to -0.009 mV on the schematic (hand runs), within the
+±0.5 mV of one trim step.
 
 Output noise
 ------------

@@ -8,6 +8,9 @@ and a row of MOS fingers). Every configuration simulates each leaf from Magic's 
 capacitance only, with the fingers of each device joined and the bodies of poly resistors spread
 onto their ends (``make extracted``, scripts/merge_fingers.py). The bias generator is still a
 schematic, and the wires between the leaves are the stated capacitors of circuits/wires.spice.
+The checks and the extracted figures in the tables of the three calibration-path leaves come
+from their own configurations in the clean-clone CI run at commit 25b1db0, and the schematic
+figures beside them from hand runs of ``signoff sim --schematic``.
 
 Core
 ----
@@ -131,7 +134,7 @@ following.
    * - LVS
      - 121 devices and 16 ports match
    * - extracted wiring capacitance
-     - 804.5 fF (extracted layout, capacitance only)
+     - 804.3 fF (extracted layout, capacitance only)
    * - core_phase_margin
      - 58.0 deg at ff_1p32V_85C, 50 pF, vref 0.25 V, the lowest of 12 cases over the three
        corners (extracted layout). make ccb_worth gives 58.3 deg there on the schematic, before
@@ -194,10 +197,10 @@ under it. Nets between cells run in Metal2 columns to three Metal3 tracks above 
    * - LVS
      - 36 devices (34 MOS, one rppd, one cap_cmim) and 8 ports match
    * - extracted wiring capacitance
-     - 40.3 fF, of which 4.7 fF sit on fb_slow beside the 0.1 pF MIM
+     - 40.0 fF, of which 4.7 fF sit on fb_slow beside the 0.1 pF MIM
    * - nonoverlap_block_fb_to_ref and _ref_to_fb (signoff/nonoverlap.toml)
-     - 2.86 to 5.29 ns on the extracted block against 2.73 to 5.05 ns on the schematic, about
-       5% longer at every corner, limits 1 to 10 ns
+     - 3.01 to 5.51 ns on the extracted block against 2.73 to 5.05 ns on the schematic, 9 to
+       10% longer at every corner, limits 1 to 10 ns
    * - LU.b (check_rules.py)
      - worst N+ to substrate tie 1.29 um
 
@@ -228,7 +231,7 @@ strip and a 36.5 um MIM, stand at the two sides.
    * - LVS
      - 33 devices and 7 ports match
    * - extracted wiring capacitance
-     - 96.2 fF
+     - 96.1 fF
    * - comparator_drawn_resolves_high (signoff/comparator.toml)
      - right at the three corners, vref 0.3 V
    * - searched offset (offset_mv)

@@ -25,77 +25,81 @@ trim kept, out pulled to vss, and wakes it to a valid line well within 10 us.
 
 ## Results
 
-The figures come from .ci/run on a clean clone at commit e917039 with an empty HOME (`make test`,
-which runs `signoff run` on signoff/buffer.toml, signoff/core.toml and signoff/crossings.toml),
-which ended SIGNOFF PASS for all three. In every run the core (amplifier, trim DAC and their
-capacitors) is the drawn layout extracted by Magic with capacitance only, with the fingers of
-each device joined into one device (`make extracted`), and the bias generator, switches,
-comparator and nonoverlap block are schematics with the kit's junction areas. signoff's tables
-label the rows of a configuration of kind models "on the schematic" even where the extracted
-core is in the run. The headroom row alone simulates the core's schematic, because it probes mnf
-by name. Worst values are over the corners tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both
-levels and the loads each row names.
+The figures come from .ci/run on a clean clone at commit 25b1db0 with an empty HOME (`make test`,
+which runs `signoff run` on every configuration in signoff/: buffer, core, crossings, and one for
+each drawn leaf of the calibration path, switches, nonoverlap and comparator), which ended SIGNOFF
+PASS for all six. In every run the core (amplifier, trim DAC and their capacitors), the
+calibration switches, the nonoverlap block and the comparator are drawn layouts extracted by Magic
+with capacitance only, with the fingers of each device joined and each poly resistor's body spread
+onto its ends (`make extracted`). The bias generator is a schematic with the kit's junction areas,
+and the wires between the leaves are the stated capacitors of circuits/wires.spice. signoff's
+tables label the rows of a configuration of kind models "on the schematic" because the bias
+generator is in every run. The headroom row alone simulates the core's amplifier as a schematic,
+because mnf's saturation voltage is a device quantity. Worst values are over the corners
+tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both levels and the loads each row names.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | at least 75 dB | 80.253 dB | ff_1p32V_85C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Unity-gain bandwidth into 50 pF | at least 5 MHz | 6.5634 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted core |
-| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 57.965 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 57.965 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| PSRR at 1 kHz | at least 60 dB | 86.049 dB | ff_1p32V_85C cload=1p vref=0.25 | psrr | met, extracted core |
-| PSRR at 100 kHz | at least 30 dB | 67.397 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core |
-| PSRR at 100 kHz (stretch) | at least 36 dB | 67.397 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted core (stretch) |
-| Buffered level error after calibration, typical corner | at most 1 mV | 0.2213 mV | tt_1p20V_27C vref=0.35 | top | met, extracted core |
-| Buffered level error after calibration | at most 1 mV | 0.2396 mV | ss_1p08V_m40C vref=0.35 | top | met, extracted core |
-| Calibration done, 1 MHz clock cycles after reset | at most 64 cycles | 58 cycles | every corner and level | top | met, extracted core |
-| Supply current, calibration done, comparator idle | at most 600 uA | 395.93 uA | tt_1p20V_27C vref=0.35 | top | met, extracted core |
-| Offset after trim, every mismatch sample | at least -1, at most 1 mV | 0.27366 mV | tt_1p20V_27C vref=0.25 sample 1 | top, 10 samples a corner | met, extracted core |
-| Offset before trim, printed | printed | -2.658 to 2.094 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted core (stretch) |
+| Open-loop DC gain | at least 75 dB | 80.245 dB | ff_1p32V_85C cload=50p vref=0.25 | open_loop | met, extracted leaves |
+| Unity-gain bandwidth into 50 pF | at least 5 MHz | 6.5631 MHz | ss_1p08V_m40C cload=50p vref=0.25 | open_loop | met, extracted leaves |
+| Phase margin in unity gain, 1 pF to 50 pF | at least 50 deg | 57.926 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted leaves |
+| Phase margin of the extracted core, 1 pF and 50 pF (signoff/core.toml) | at least 50 deg | 57.929 deg | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
+| PSRR at 1 kHz | at least 60 dB | 86.044 dB | ff_1p32V_85C cload=1p vref=0.25 | psrr | met, extracted leaves |
+| PSRR at 100 kHz | at least 30 dB | 66.550 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted leaves |
+| PSRR at 100 kHz (stretch) | at least 36 dB | 66.550 dB | ss_1p08V_m40C cload=50p vref=0.35 | psrr | met, extracted leaves (stretch) |
+| Buffered level error after calibration, typical corner | at most 1 mV | 0.2213 mV | tt_1p20V_27C vref=0.35 | top | met, extracted leaves |
+| Buffered level error after calibration | at most 1 mV | 0.2396 mV | ss_1p08V_m40C vref=0.35 | top | met, extracted leaves |
+| Calibration done, 1 MHz clock cycles after reset | at most 64 cycles | 58 cycles | every corner and level | top | met, extracted leaves |
+| Supply current, calibration done, comparator idle | at most 600 uA | 395.93 uA | tt_1p20V_27C vref=0.35 | top | met, extracted leaves |
+| Offset after trim, every mismatch sample | at least -1, at most 1 mV | 0.27366 mV | tt_1p20V_27C vref=0.25 sample 1 | top, 10 samples a corner | met, extracted leaves |
+| Offset before trim, printed | printed | -2.658 to 2.094 mV | 60 samples over the three corners | top, 10 samples a corner | measured, extracted leaves (stretch) |
 | Bias settled after the supply ramp | at most 20 us | 1.9677 us | ss_1p08V_m40C ramp_us=0.1 | startup | met, schematic |
-| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | -0.0017 % | tt_1p20V_27C | model | met, model against extracted core |
+| Model unity-gain bandwidth against the transistors | at least -15, at most 15 % | +0.0112 % | tt_1p20V_27C | model | met, model against extracted leaves |
 | Self-checking logic bench failures around the model | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Routing and DRC violations of the logic | at most 0 | 0 | routed block | flow | met, routed logic |
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 797.52 ns | slow_1p08V_125C | flow | met, routed logic |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1186 ns | fast_1p32V_m40C | flow | met, routed logic |
-| Gain from inp to out is positive | at least 1 | 1 | every corner and level | open_loop | met, extracted core |
-| mnf drain voltage above its saturation voltage | at least 0 mV | 87.766 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic |
-| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 13.008 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted core |
-| Pole of the line that ccb drives over the loop's unity-gain frequency | at least 3 | 3.5327 | ff_1p32V_85C cload=1p vref=0.35 | bias_line | met, extracted core |
-| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0051439 % | ss_1p08V_m40C cload=1p vref=0.25 | step | met, extracted core |
-| Ringing about the output ramp, outer loop open | at most 1 % | 0.077984 % | ff_1p32V_85C cload=50p vref=0.25 | step | met, extracted core |
-| Drift of a full-range code from -40 to 85 C | at most 0.25 mV | 0.1424 mV | ss_1p08V_m40C vref=0.35 | held | met, extracted core |
-| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.41786 mV | ss_1p08V_m40C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted core |
-| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | 0.51344 mV | tt_1p20V_27C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted core |
+| Gain from inp to out is positive | at least 1 | 1 | every corner and level | open_loop | met, extracted leaves |
+| mnf drain voltage above its saturation voltage | at least 0 mV | 87.766 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic amplifier |
+| Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 12.984 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted leaves |
+| Phase margin in unity gain at 100 and 200 pF, printed | printed | 30.57 to 51.04 deg | both levels, three corners | loop_gain | measured, extracted leaves (stretch) |
+| Gain margin in unity gain at 100 and 200 pF, printed | printed | 11.66 to 16.54 dB | both levels, three corners | loop_gain | measured, extracted leaves (stretch) |
+| Pole of the line that ccb drives over the loop's unity-gain frequency | at least 3 | 3.5072 | ff_1p32V_85C cload=1p vref=0.35 | bias_line | met, extracted leaves |
+| Ringing left 2 us after a 1 mV step, follower | at most 1 % | 0.0052829 % | ss_1p08V_m40C cload=1p vref=0.35 | step | met, extracted leaves |
+| Ringing about the output ramp, outer loop open | at most 1 % | 0.079812 % | ff_1p32V_85C cload=50p vref=0.25 | step | met, extracted leaves |
+| Drift of a full-range code from -40 to 85 C | at most 0.25 mV | 0.1424 mV | ss_1p08V_m40C vref=0.35 | held | met, extracted leaves |
+| Offset at 85 C of a code searched at -40 C, every mismatch sample | at least -1, at most 1 mV | -0.41786 mV | ss_1p08V_m40C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted leaves |
+| Offset at -40 C of a code searched at 85 C, every mismatch sample | at least -1, at most 1 mV | 0.51344 mV | tt_1p20V_27C vref=0.25 sample 10 | held_mismatch, 10 samples a corner | met, extracted leaves |
 | ibias_dac over gm1 at -40 C against 27 C | at least -5, at most 5 % | -0.82390 % | ff_1p32V_85C | bias_tc | met, schematic |
 | ibias_dac over gm1 at 85 C against 27 C | at least -5, at most 5 % | 1.0879 % | ff_1p32V_85C | bias_tc | met, schematic |
-| Decision right for +0.2 mV | at least 1 | 1 | every corner and level | comparator | met, schematic |
-| Decision right for -0.2 mV | at least 1 | 1 | every corner and level | comparator | met, schematic |
-| Comparator supply current, strobe low | at most 100 nA | 17.781 nA | ff_1p32V_85C | comparator | met, schematic |
-| Gap from s_fb opening to s_ref closing | at least 1, at most 10 ns | 2.7422 ns | ff_1p32V_85C | nonoverlap | met, schematic |
-| Gap from s_ref opening to s_fb closing | at least 1, at most 10 ns | 2.8262 ns | ff_1p32V_85C | nonoverlap | met, schematic |
+| Decision right for +0.2 mV | at least 1 | 1 | every corner and level | comparator | met, extracted comparator |
+| Decision right for -0.2 mV | at least 1 | 1 | every corner and level | comparator | met, extracted comparator |
+| Comparator supply current, strobe low | at most 100 nA | 18.444 nA | ff_1p32V_85C | comparator | met, extracted comparator |
+| Gap from s_fb opening to s_ref closing | at least 1, at most 10 ns | 3.0104 ns | ff_1p32V_85C | nonoverlap | met, extracted block and switches |
+| Gap from s_ref opening to s_fb closing | at least 1, at most 10 ns | 3.0967 ns | ff_1p32V_85C | nonoverlap | met, extracted block and switches |
 | Logic bench failures on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
 | Unknown outputs after reset on the routed netlist | at most 0 | 0 | tt_1p20V_27C | flow (Icarus, routed netlist) | met |
-| Supply current in power-down, typical corner | at most 1 uA | 0.3307 uA | tt_1p20V_27C | pd_state | met, extracted core |
-| Supply current in power-down | at most 10 uA | 1.9255 uA | ff_1p32V_85C | pd_state | met, extracted core |
-| Output level in power-down | at most 10 mV | 0.0041 mV | ff_1p32V_85C | pd_state | met, extracted core |
-| Kit-cell inputs between 10% and 90% of vdd in power-down | at most 0 | 0 | every corner, both latch starts | pd_state | met, extracted core |
-| Power-down current, latch started each way by nodesets, difference | at most 10 nA | 0.0019 nA | ff_1p32V_85C | pd_state | met, extracted core |
-| Power-down current, latch started high by source stepping, difference | at most 10 nA | 0.0018 nA | ff_1p32V_85C (tt and ff only) | pd_state | met, extracted core |
-| Wake-up from power-down to out within 1 mV of its level | at most 10 us | 1.4253 us | ss_1p08V_m40C cload=50p vref=0.35 | wake | met, extracted core |
-| Highest out above vref during the wake-up | at most 30 mV | 12.085 mV | ff_1p32V_85C cload=50p vref=0.35 | wake | met, extracted core |
-| Output noise at 1 kHz, follower in hold | printed | 167.0 to 188.8 nV/rtHz | 1 and 50 pF, both levels, three corners | noise | measured, extracted core (stretch) |
-| Output noise at 100 kHz | printed | 29.87 to 33.98 nV/rtHz | as above | noise | measured, extracted core (stretch) |
-| Output noise at 1 MHz | printed | 24.35 to 27.06 nV/rtHz | as above | noise | measured, extracted core (stretch) |
-| Output noise from 1 kHz to 10 MHz, rms | printed | 77.43 to 102.6 uV | as above | noise | measured, extracted core (stretch) |
+| Supply current in power-down, typical corner | at most 1 uA | 0.3307 uA | tt_1p20V_27C | pd_state | met, extracted leaves |
+| Supply current in power-down | at most 10 uA | 1.9255 uA | ff_1p32V_85C | pd_state | met, extracted leaves |
+| Output level in power-down | at most 10 mV | 0.0041 mV | ff_1p32V_85C | pd_state | met, extracted leaves |
+| Kit-cell inputs between 10% and 90% of vdd in power-down | at most 0 | 0 | every corner, both latch starts | pd_state | met, extracted leaves |
+| Power-down current, latch started each way by nodesets, difference | at most 10 nA | 0.0012 nA | ff_1p32V_85C | pd_state | met, extracted leaves |
+| Power-down current, latch started high by source stepping, difference | at most 10 nA | 0.0016 nA | ff_1p32V_85C (tt and ff only) | pd_state | met, extracted leaves |
+| Wake-up from power-down to out within 1 mV of its level | at most 10 us | 1.4305 us | ss_1p08V_m40C cload=50p vref=0.35 | wake | met, extracted leaves |
+| Highest out above vref during the wake-up | at most 30 mV | 12.046 mV | ff_1p32V_85C cload=50p vref=0.35 | wake | met, extracted leaves |
+| Output noise at 1 kHz, follower in hold | printed | 167.0 to 188.9 nV/rtHz | 1 and 50 pF, both levels, three corners | noise | measured, extracted leaves (stretch) |
+| Output noise at 100 kHz | printed | 29.87 to 33.98 nV/rtHz | as above | noise | measured, extracted leaves (stretch) |
+| Output noise at 1 MHz | printed | 24.34 to 27.05 nV/rtHz | as above | noise | measured, extracted leaves (stretch) |
+| Output noise from 1 kHz to 10 MHz, rms | printed | 77.43 to 102.6 uV | as above | noise | measured, extracted leaves (stretch) |
 
 The rows from the sign of the gain onward, the two routed-netlist rows and the noise rows are
 the project's own, beside the locked ones. The noise rows have no limit, since the specification
 sets none. The model row compares the real-number model (rtl/buffer_model.sv), whose parameters
 the model bench takes from block runs at the corner with the extracted core's wiring, with the
-open-loop bench on the extracted core (doc/model.rst). At the other two corners the model reads
--0.025% (ss_1p08V_m40C) and -0.009% (ff_1p32V_85C) against the extracted core
-(doc/runs/model_corners.txt, hand runs of the model bench). The logic rows run the calibration
+open-loop bench on the extracted core and switches (doc/model.rst). At the other two corners the
+model read -0.025% (ss_1p08V_m40C) and -0.009% (ff_1p32V_85C) against the extracted core before
+the switches were drawn (doc/runs/model_corners.txt, hand runs of the model bench). The logic rows run the calibration
 logic in Icarus around that model. The logic bench also prints two records from the model with
 its typical parameters: 1,000 calibrations of random offsets within ±16 mV and random step
 errors (fixed seed) left at most 0.857 mV among the 972 cases within the trim range, with no
@@ -106,37 +110,64 @@ routed block's density is not judged, because the kit's density rules hold for a
 after fill (doc/sar_logic.rst).
 
 signoff/core.toml (kind analog) passes whole on the drawn core: zero DRC errors in the kit's
-deck, an LVS match of 121 devices and 16 ports, 804.5 fF of extracted wiring, the phase-margin
+deck, an LVS match of 121 devices and 16 ports, 804.3 fF of extracted wiring, the phase-margin
 row above and both planted faults caught by LVS. The core measures 134.1 um by 131.1 um
 (17,583 um2). scripts/check_rules.py, the project's own measure of two of the kit's rules, reads
 10.95 um as the worst distance from N+ to a substrate tie (LU.b, 20 um) and no wide-metal
 spacing violation.
 
+The three leaves of the calibration path each pass their own configuration whole, with zero
+DRC errors in the kit's deck, an LVS match and one row on the block alone (doc/layout.rst):
+
+| Leaf | Size | LVS | Wiring | LU.b | Own row | Worst |
+|---|---|---|---|---|---|---|
+| cal_switches (signoff/switches.toml) | 5.47 x 4.39 um | 5 devices, 7 ports | 3.3 fF | 1.70 um | charge step on inn as s_fb opens, ±0.5 mV | +0.084 mV, ss_1p08V_m40C vref 0.35 |
+| nonoverlap (signoff/nonoverlap.toml) | 79.94 x 9.30 um | 36 devices, 8 ports | 40.0 fF | 1.29 um | both gaps with the switch gates as load, 1 to 10 ns | 3.008 ns, ff_1p32V_85C |
+| comparator (signoff/comparator.toml) | 100.60 x 41.22 um | 33 devices, 7 ports | 96.1 fF | 2.20 um | decision right for +0.2 mV at vref 0.3 V | 1 at every corner |
+
+The switches' dummy is compared in LVS, since its gate is not on inn. The comparator's planted
+fault, its input pair's gates crossed in the layout, is caught by LVS. What each layout costs
+against its schematic, row by row and corner by corner, is in doc/runs/leaves_extracted.txt
+(CI's run against a run of the same configurations with the three leaves as schematics): the
+nonoverlap gaps grow by 9 to 11% (3.01 against 2.73 ns at ff_1p32V_85C), the comparator's idle
+current falls by up to 19%, the comparator still resolves ±0.2 mV at every corner and crossing,
+PSRR at 100 kHz falls by up to 1.6% (1.1 dB), the wake overshoot moves by up to 1.2%, the
+open-loop ringing figure (at most 0.08% against its 1% limit) by up to 20% and the power-down
+latch difference (about 0.001 nA against 10 nA) by up to a factor of two. Every other row moves
+by less than 0.5% of its value, except the trimmed offsets on the mismatch samples at
+tt_1p20V_27C (-0.225 to +0.274 mV against -0.246 to +0.165 mV), whose draws changed with the
+comparator's extracted devices. The comparator's searched offset reads
+-0.127 to +0.049 mV drawn against -0.010 to +0.049 mV on the schematic
+(doc/runs/comparator_offset.txt, hand runs), within a few steps of its 0.02 mV search.
+
 signoff/crossings.toml holds the short benches at the corners that the specification's ranges
 allow outside the three of sign-off: ss devices at -40 C with bcs passives, ff devices at 85 C
 and 1.08 V, and ss devices at 85 C and 1.08 V with wcs passives. Every row there is met. The
-least figures are a phase margin of 56.497 deg and a gain margin of 12.139 dB (ss_1p08V_m40C_bcs,
-50 pF, vref 0.35 V), a UGB of 6.4549 MHz, a DC gain of 79.907 dB and a bias-line pole 3.55 times
+least figures are a phase margin of 56.378 deg and a gain margin of 12.079 dB (ss_1p08V_m40C_bcs,
+50 pF, vref 0.35 V), a UGB of 6.4547 MHz, a DC gain of 79.906 dB and a bias-line pole 3.52 times
 the crossover. At ss_1p08V_m40C_bcs, where the wake kick's one-shot is shortest against the
-slowest core, the buffer wakes within 1.344 us with at most 8.5 mV of overshoot. At 1 and 5 pF
-the least gain margin is 18.60 and 16.07 dB at ff_1p32V_85C and 18.92 and 15.87 dB over the
-crossings.
+slowest core, the buffer wakes within 1.348 us with at most 8.5 mV of overshoot. Beyond the
+specified loads, the phase margin at 100 and 200 pF is 29.8 to 50.2 deg over the crossings and
+30.6 to 51.0 deg at the three corners, and the gain margin at least 11.0 dB (rows
+phase_margin_heavy and gain_margin_heavy, printed).
 
-The six planted faults of signoff/buffer.toml are caught: the comparator's input gates crossed
-and the bias generator's output mirror drawn at a twentieth of its width (which also moves every
-parameter of the model, doc/runs/model_fault.txt) in circuits, the nonoverlap block's delay
-resistor cut short, the comparator's latch-state device gated by vss instead of pd (48 uA more in
-power-down when the latch is started by source stepping), the logic's decision inverted, and a
-logic that clears the code in power-down. signoff/core.toml catches a layout fault
-and a schematic slip by LVS.
+The six planted faults of signoff/buffer.toml are caught by the rows they aim at: the
+comparator's input gates crossed, the nonoverlap block's delay resistor cut short and the
+comparator's latch-state device gated by vss instead of pd (159,531 nA at ff_1p32V_85C in
+power-down when the latch is started by source stepping), each in the schematic and the layout
+alike and rebuilt into the leaf's extraction, the bias generator's output mirror drawn at a
+twentieth of its width (which also moves every parameter of the model, doc/runs/model_fault.txt),
+the logic's decision inverted, and a logic that clears the code in power-down. signoff/core.toml
+catches a layout fault and a schematic slip by LVS, and signoff/comparator.toml a crossed input
+pair in the layout.
 
-Outside CI, on the same design (doc/runs): make top_spread ran the top bench on 30 mismatch
-samples at each corner and level, and all 180 samples and six nominal runs printed their
-figures, with every trimmed offset within -0.252 to +0.274 mV and 58 cycles. make held_spread
-(40 samples at each corner and level) gives means of the held offset within 0.069 mV in both
-directions and the mean plus or minus three sigma within 0.771 mV. Those samples are not the
-draws of the runs before the bias-line and power-down changes, because the extracted netlist
-changed with the layout. On the schematic, where both designs take the same draws, the held
+Outside CI, on the design with the drawn leaves (doc/runs, commit 565a0b9): make top_spread ran
+the top bench on 30 mismatch samples at each corner and level, and all 180 samples and six
+nominal runs printed their figures, with every trimmed offset within -0.245 to +0.290 mV and 58
+cycles. make held_spread (40 samples at each corner and level) gives means of the held offset
+within 0.069 mV in both directions and the mean plus or minus three sigma within 0.771 mV. Those
+samples are not the draws of the runs before the bias-line and power-down changes, because the
+extracted netlist changed with the layout. On the schematic, where both designs take the same draws, the held
 offsets before and after the bias-line change agree within 0.013 mV in mean and sigma at every
 corner and level (doc/runs/held_pair.txt). The supply current after done is 381 to 396 uA at
 tt_1p20V_27C, 243 to 255 uA at ss_1p08V_m40C and 541 to 559 uA at ff_1p32V_85C in the nominal
@@ -149,20 +180,23 @@ doc/design_failures.rst).
 
 ### Cost of verification
 
-.ci/run on the clean clone at commit e917039 took 17 min 53 s of wall time and 5,475 s (91.3
-min) of CPU on 8 cores (/usr/bin/time -v: 5,409 s user, 66 s system), against the budget of 20
-minutes and 90 CPU-minutes: the CPU budget is missed by 1.3 minutes, and the miss stands in
-signoff/pending. The run of the same design at commit 697b24b, with the strobe through an and2,
-took 17 min 6 s and 87.4 CPU-minutes. Of the wall time, the spec check of signoff/buffer.toml
-took 526 s and its six faults 284 s, and signoff/crossings.toml's spec check 146 s. Power-down
-added about 20 CPU-minutes: the logic bench's power-down cases (run in the logic row, in the
-flow's routed check and in two faults), the wake benches (6.5 s of CPU a run at
-ss_1p08V_m40C, 16 runs), pd_state (3.5 s a run, 5 runs), and each top run now costs more. make
-cputime (doc/runs/cputime.txt) records 110.1 s of CPU for three top runs at ss_1p08V_m40C on one
-core, 36.7 s a run against the budget of 45 s (29.4 s before power-down). The bias_line bench
-costs about 4.1 s of CPU a run at ss_1p08V_m40C (24 runs). doc/runs/top_budget.txt compares
-every top figure on CI's samples at the three corners with the bench's earlier and present
-settings on the same netlist: no figure moved by more than a tenth of its margin to the limit.
+.ci/run on the clean clone at commit 25b1db0 took 12 min 4 s of wall time and 4,566 s (76.1 min)
+of CPU on 8 cores (/usr/bin/time -v: 4,496 s user, 70 s system), within the budget of 20 minutes
+and 90 CPU-minutes. Of the wall time, the spec check of signoff/buffer.toml took 473 s and its
+six faults 40 s, signoff/crossings.toml's spec check 50 s, and the three leaves' configurations
+about 15 s each. The run at e917039, before the leaves were drawn, took 17 min 53 s and 91.3
+CPU-minutes. The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
+against 44.5 s of CPU a run at ss_1p08V_m40C, with the same decisions at every corner and
+crossing) and the step bench 5 ns in place of 1 ns (9.8 against 22.7 s for two runs), which
+saved about 20 CPU-minutes; the rows at 100 and 200 pF add 24 loop_gain runs of about 3 s, and
+the leaves' configurations about 2 CPU-minutes. make cputime (doc/runs/cputime.txt) records
+124.6 s of CPU for three top runs at ss_1p08V_m40C on one core, 41.5 s a run against the budget
+of 45 s. The same top run of the design before the leaves were drawn and of the present one, run
+side by side under the same load, took 41.5 and 42.5 s of CPU, with 10,172 and 10,182 time
+points; make cputime read 36.7 s a run before on a quieter machine. doc/runs/top_budget.txt
+compares every top figure on CI's samples at the three corners with the bench's earlier and
+present settings on the same netlist: no figure moved by more than a tenth of its margin to the
+limit.
 
 Power-down: the routed logic's leakage from the flow's power report is 0.16 uA at
 slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C. It runs in d_cosim, so it never reaches
@@ -172,9 +206,15 @@ for 10 us after done, the buffer holds the same error (0.2127 mV) after the wake
 13.5 us after pd falls; powered down for 10 us in the search, it calibrates again to the same
 code and error, done 71.5 us after pd falls.
 
-signoff/pending holds one row of the project's own, CI's CPU time over its budget; every row of the specification is built and met. .ci/run prints the list whole at its end.
+signoff/pending is empty: every row of the specification is built and met. .ci/run prints the list whole at its end.
 
 ![drawn core](doc/plots/core_layout.png)
+
+![drawn comparator](doc/plots/comparator_layout.png)
+
+![drawn nonoverlap block](doc/plots/nonoverlap_layout.png)
+
+![drawn calibration switches](doc/plots/cal_switches_layout.png)
 
 ## Commands
 
@@ -228,7 +268,7 @@ in $FLOW_HOME with OpenROAD and OpenSTA, Python 3, make, patch and
 the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges the
 benches against the locked limits in signoff/buffer.limits.toml and signoff/core.limits.toml. Only a run whose last line
 reads SIGNOFF PASS is signed off. A check that fails while its item stands in signoff/pending
-gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. Its one row now is the project's own (CI's CPU time) and keys no check of signoff.
+gives SIGNOFF OPEN, and any other failure SIGNOFF FAIL. The list is empty now.
 
 ## Layout of the repository
 
