@@ -394,7 +394,7 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
      - blocks landing
      - Every drawn leaf is simulated from its extraction with the fingers of each device joined
        (make extracted_LEAF); the bias generator's part stays open until it is drawn.
-     - make cputime after the leaves: 41.5 s a top run at ss_1p08V_m40C; the clean-clone CI at
+     - make cputime after the leaves: 41.1 s a top run at ss_1p08V_m40C; the clean-clone CI at
        commit 25b1db0: 12 min 4 s and 76.1 CPU-minutes on 8 cores (README).
    * - B5
      - The wires between leaves reached no AC row; nothing loaded ibias.

@@ -190,7 +190,7 @@ against 44.5 s of CPU a run at ss_1p08V_m40C, with the same decisions at every c
 crossing) and the step bench 5 ns in place of 1 ns (9.8 against 22.7 s for two runs), which
 saved about 20 CPU-minutes; the rows at 100 and 200 pF add 24 loop_gain runs of about 3 s, and
 the leaves' configurations about 2 CPU-minutes. make cputime (doc/runs/cputime.txt) records
-124.6 s of CPU for three top runs at ss_1p08V_m40C on one core, 41.5 s a run against the budget
+123.3 s of CPU for three top runs at ss_1p08V_m40C on one core, 41.1 s a run against the budget
 of 45 s. The same top run of the design before the leaves were drawn and of the present one, run
 side by side under the same load, took 41.5 and 42.5 s of CPU, with 10,172 and 10,182 time
 points; make cputime read 36.7 s a run before on a quieter machine. doc/runs/top_budget.txt
