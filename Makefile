@@ -10,7 +10,7 @@ LEAVES := core cal_switches nonoverlap comparator
 
 all: build
 
-build: cosim netlists layout extracted
+build: cosim netlists extracted
 
 cosim:
 	scripts/build_cosim.sh
