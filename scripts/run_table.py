@@ -8,11 +8,14 @@ figure's change against a tenth of its margin to the limit. rows: the rows of tw
 """
 
 import argparse
+import csv
 import math
 import pathlib
 import re
 import statistics
 import sys
+
+from datasheet_table import COLUMNS
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<case>.+?)(?:_sample_(?P<sample>\d+))?$")
@@ -131,10 +134,13 @@ def row_values(folder):
     if not path.exists():
         raise Failed(f"{path} does not exist")
     table = {}
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split(",")
-        if len(fields) != 5:
-            raise Failed(f"{path}: unreadable line {line!r}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != COLUMNS:
+        raise Failed(f"{path}: header {lines[:1]} is not {COLUMNS}")
+    for fields in lines[1:]:
+        if len(fields) != len(COLUMNS):
+            raise Failed(f"{path}: unreadable line {fields!r}")
         row, where, text, unit, _ = fields
         try:
             number = float(text)
