@@ -185,9 +185,10 @@ of CPU on 8 cores (/usr/bin/time -v: 4,496 s user, 70 s system), within the budg
 and 90 CPU-minutes. Of the wall time, the spec check of signoff/buffer.toml took 473 s and its
 six faults 40 s, signoff/crossings.toml's spec check 50 s, and the three leaves' configurations
 about 15 s each. The run at e917039, before the leaves were drawn, took 17 min 53 s and 91.3
-CPU-minutes. A later clean-clone run at commit c67e9bd, which differs from 25b1db0 in documents,
-records and make build drawing each leaf once, passed with the same figures in 11 min 53 s and
-74.9 CPU-minutes (4,428 s user, 67 s system). The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
+CPU-minutes. Later clean-clone runs passed with the same figures: at commit c67e9bd, which differs
+from 25b1db0 in documents, records and make build drawing each leaf once, in 11 min 53 s and 74.9
+CPU-minutes (4,428 s user, 67 s system), and at ba66907, whose run_table reads values.csv with
+the csv module, in 12 min 30 s and 78.5 CPU-minutes (4,637 s user, 71 s system). The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
 against 44.5 s of CPU a run at ss_1p08V_m40C, with the same decisions at every corner and
 crossing) and the step bench 5 ns in place of 1 ns (9.8 against 22.7 s for two runs), which
 saved about 20 CPU-minutes; the rows at 100 and 200 pF add 24 loop_gain runs of about 3 s, and
