@@ -232,7 +232,8 @@ sar_logic_tb.sv          offset from −16 to +16 mV in 0.1 mV steps at step
                          a code that holds after done, and restarts from
                          reset asserted in each step; then the power-down
                          cases below; then the calibration record of 1,000
-                         random offsets and step errors
+                         random offsets and step errors; beside these, the
+                         power-up cases below
 sar_logic_reset_tb.sv    two copies, one with pd low and one powered down
                          until ten cycles after reset: power-up with every
                          register unknown, reset asserted, then a full
@@ -276,6 +277,19 @@ reset in power-down   rst_n asserted and released while pd is high, before
                       wake count and a full calibration to the nearest code
 pd within reset       a pd pulse inside reset: done 58 cycles after release
 ====================  =========================================================
+
+The power-up cases of sar_logic_tb.sv run on copies of the module that start
+at time 0 with every register unknown, pd low and every decision 0, beside the
+sequence above. rst_n is low for one low phase of clk over one of three spans:
+0.9 to 1.4 us, with no rising edge of clk inside; 1 ns to 1.4 us, over the
+edge at 0.5 us; and 1 ns to 1.001 us, over that edge and released just after
+the falling edge. On the RTL the synchroniser is placed in each of its four
+states as rst_n falls, twelve cases. The routed netlist's registers have no RTL
+names, so there the synchroniser stays unknown, as the kit's cell models start
+every flip-flop and latch, three cases. Each case fails on an output other than
+the hold step while rst_n is low, an unknown output on any of 80 edges after
+the release, or a done that does not rise on the fifty-ninth edge, 58 cycles
+after the first edge after the release.
 
 sar_logic_tb.sv counts edges of the gated clock at the GCLK pin of the gate's
 instance, clock_gate, which keeps its name through the flow, so the same

@@ -83,7 +83,7 @@ hold=$(awk 'NR == 1 || $2 < low { low = $2 } END { print low }' "$work/slack.txt
 awk '$1 >= 1e6 || $2 >= 1e6 { exit 1 }' "$work/slack.txt" || fail "no timed path"
 
 # routed netlist in the logic benches
-if ! LOGIC_SOURCES="$results/6_final.v $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v" \
+if ! LOGIC_SOURCES="$results/6_final.v $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v" LOGIC_DEFINES=-DROUTED_NETLIST \
     LOGIC_WORK=build/flow/logic tests/logic/run.sh > "$work/logic.log" 2> "$work/logic.err"; then
     cat "$work/logic.log" >&2
     fail "a logic bench could not run on the routed netlist"

@@ -6,6 +6,8 @@ cd "$(dirname "$0")/../.."
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 sources=${LOGIC_SOURCES:-rtl/sar_logic.sv $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v}
 work=${LOGIC_WORK:-build/logic}
+# -DROUTED_NETLIST where the routed netlist stands in, whose registers have no RTL names
+defines=${LOGIC_DEFINES:-}
 mkdir -p "$work"
 
 passed=0
@@ -15,7 +17,7 @@ for bench in sar_logic_tb sar_logic_reset_tb buffer_linearity_tb; do
     log=$work/$bench.log
     rm -f "$log"
     # the kit's cell models draw a 'sorry' for every ifnone path, so the compile log is shown only on failure
-    if iverilog -g2012 -I rtl -s "$bench" -o "$work/$bench.vvp" $sources rtl/buffer_model.sv "tests/logic/$bench.sv" \
+    if iverilog -g2012 -I rtl $defines -s "$bench" -o "$work/$bench.vvp" $sources rtl/buffer_model.sv "tests/logic/$bench.sv" \
         > "$work/$bench.compile.log" 2>&1; then
         vvp -n "$work/$bench.vvp" > "$log" 2>&1
     else

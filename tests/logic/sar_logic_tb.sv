@@ -421,6 +421,131 @@ module sar_logic_tb;
         end
     endtask
 
+    // Power-up with pd low and a reset of the datasheet's least length, on copies of the logic
+    // that start at time 0 with every register unknown and every decision 0. On the RTL the
+    // synchroniser is placed in each of its four states as rst_n falls; the routed netlist's
+    // registers have no RTL names, so there it stays unknown, as the kit's cell models start
+    // every flip-flop and latch. rst_n is low over one of three spans. Each copy fails on an output
+    // other than the hold step while rst_n is low, an unknown output on any edge after the
+    // release, or a done that does not rise on the fifty-ninth edge, 58 cycles after the first
+    // edge after the release.
+    localparam int POWERUP_UNKNOWN = 4;
+    localparam int POWERUP_RESETS = 3;
+    localparam int POWERUP_EDGES = 80;
+`ifdef ROUTED_NETLIST
+    localparam int POWERUP_FIRST_STATE = POWERUP_UNKNOWN;
+    localparam int POWERUP_LAST_STATE = POWERUP_UNKNOWN;
+`else
+    localparam int POWERUP_FIRST_STATE = 0;
+    localparam int POWERUP_LAST_STATE = 3;
+`endif
+    localparam int POWERUP_CASES = (POWERUP_LAST_STATE - POWERUP_FIRST_STATE + 1) * POWERUP_RESETS;
+    int powerup_finished = 0;
+
+    // rst_n low from 0.9 to 1.4 us with no rising edge of clk inside, from 1 ns to 1.4 us over the
+    // edge at 0.5 us, or from 1 ns to 1.001 us over that edge, released just after the falling edge
+    function automatic real powerup_fall_ns(input int span);
+        return span == 0 ? 900.0 : 1.0;
+    endfunction
+
+    function automatic real powerup_rise_ns(input int span);
+        return span == 2 ? 1001.0 : 1400.0;
+    endfunction
+
+    function automatic string powerup_label(input int state, input int span);
+        string placed;
+        if (state == POWERUP_UNKNOWN)
+            placed = "unknown";
+        else
+            placed = $sformatf("%b", 2'(state));
+        return $sformatf("power-up, pd_sync %s, rst_n low %.3f to %.3f us", placed,
+                         powerup_fall_ns(span) / 1e3, powerup_rise_ns(span) / 1e3);
+    endfunction
+
+    for (genvar state = POWERUP_FIRST_STATE; state <= POWERUP_LAST_STATE; state++) begin : powerup_state
+        for (genvar span = 0; span < POWERUP_RESETS; span++) begin : powerup_span
+            logic       rst_n_copy = 1'b1;
+            logic [5:0] code_copy;
+            logic       half_copy;
+            logic       fb_on_copy;
+            logic       ref_on_copy;
+            logic       strobe_copy;
+            logic       done_copy;
+
+            sar_logic copy (
+                .clk,
+                .rst_n(rst_n_copy),
+                .decision(1'b0),
+                .pd(1'b0),
+                .code(code_copy),
+                .half(half_copy),
+                .fb_on(fb_on_copy),
+                .ref_on(ref_on_copy),
+                .strobe(strobe_copy),
+                .done(done_copy)
+            );
+
+            initial begin
+                string label;
+                int copy_errors;
+                int done_edge;
+                int unknown_edges;
+                label = powerup_label(state, span);
+                copy_errors = 0;
+                done_edge = 0;
+                unknown_edges = 0;
+                #(powerup_fall_ns(span));
+`ifndef ROUTED_NETLIST
+                copy.pd_sync = 2'(state);
+`endif
+                rst_n_copy = 1'b0;
+                #1;
+                if ({code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} !== HOLD_STEP) begin
+                    $display("FAIL %s: not the hold step in reset", label);
+                    copy_errors++;
+                end
+                #(powerup_rise_ns(span) - powerup_fall_ns(span) - 2.0);
+                if ({code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} !== HOLD_STEP) begin
+                    $display("FAIL %s: not the hold step at the end of reset", label);
+                    copy_errors++;
+                end
+                #1;
+                rst_n_copy = 1'b1;
+
+                for (int n = 1; n <= POWERUP_EDGES; n++) begin
+                    @(posedge clk);
+                    #1;
+                    if (^{code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} === 1'bx) begin
+                        if (unknown_edges == 0)
+                            $display("FAIL %s: edge %0d unknown output, code %b half %b fb %b ref %b strobe %b done %b",
+                                     label, n, code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy);
+                        unknown_edges++;
+                    end
+                    if (done_copy === 1'b1 && done_edge == 0)
+                        done_edge = n;
+                end
+                if (unknown_edges != 0) begin
+                    $display("FAIL %s: an unknown output on %0d of %0d edges", label, unknown_edges, POWERUP_EDGES);
+                    copy_errors++;
+                end
+                if (done_edge == 0) begin
+                    $display("FAIL %s: done not high %0d edges after the release", label, POWERUP_EDGES);
+                    copy_errors++;
+                end else if (done_edge - 1 != DONE_CYCLES) begin
+                    $display("FAIL %s: done %0d cycles after the first edge, on edge %0d", label, done_edge - 1,
+                             done_edge);
+                    copy_errors++;
+                end
+
+                if (copy_errors == 0)
+                    passed++;
+                else
+                    failed++;
+                powerup_finished++;
+            end
+        end
+    end
+
     real steps[3] = '{0.5, 0.475, 0.525};
     int restart_edges[7] = '{3, 11, 14, 16, 40, 57, 64};
 
@@ -502,6 +627,12 @@ module sar_logic_tb;
             assert_reset(2);
             score();
         end
+        wait (powerup_finished == POWERUP_CASES);
+`ifdef ROUTED_NETLIST
+        $display("note: the routed netlist's synchroniser cannot be placed in a state, so its power-up cases start it unknown");
+`endif
+        $display("powerup_cases = %0d", POWERUP_CASES);
+
         $display("record_cases = %0d", RECORD_CASES);
         $display("record_in_range = %0d", record_in_range);
         $display("record_misses = %0d", record_misses);
