@@ -89,7 +89,10 @@ Operating conditions
    * - Calibration clock
      - 1 MHz
    * - Reset
-     - low for at least one low phase of clk, released away from a rising edge, with vdd in range
+     - low for at least one low phase of clk, released away from a rising edge, with vdd in range;
+       from any power-up state of the logic, with pd low at the release, done then rises on the
+       fifty-ninth rising edge of clk after it, and a pd that falls while rst_n is low leaves no
+       wake count
 
 Calibration sequence
 --------------------

@@ -455,6 +455,19 @@ Cost of the comparator bench
    The step bench likewise went from a 1 ns to a 5 ns ceiling (22.7 to 9.8 s of CPU for two
    runs at ss_1p08V_m40C) with the ringing figures within 1% of their values.
 
+Late calibration after a short reset at power-up
+   rst_n did not reach the pd synchroniser, which pd sets without a clock and only edges of
+   clk clear. With pd low, its flip-flops power up in any state. Placed in 01, 10 or 11 as
+   rst_n fell for one low phase of clk, the logic bench's power-up cases gave done 70 or 71
+   cycles after the first edge after the release, against 58 and the specification's 64: the
+   state was taken for a fall of pd and the wake count ran first. On the routed netlist, with
+   the synchroniser unknown, the outputs stayed unknown on all 80 edges after the release. The
+   benches had passed because each held rst_n over several edges with pd low, which cleared
+   the synchroniser. The kit has no plain flip-flop with both a set and a reset, so a latch
+   of the kit, set while pd is high and cleared while rst_n is low with pd low, now gates the
+   synchroniser's output: done rises on the fifty-ninth edge in every case, on the RTL and on
+   the routed netlist (tests/logic/run.sh and scripts/flow.sh).
+
 Drawn leaves
 ------------
 

@@ -4,7 +4,7 @@ Design review
 The table keeps the failing cases found in the plan before design work (R1 to R10), in a
 second reading of the plan (S1 to S3), in the review of the first cut on the schematic (L1 to
 L6), in the review of the signed-off drawn core (D1 to D8) and in the reading of the plan for
-the verification budget, the bias line and power-down (N1 to N5), in the reading of the plan for power-down (P1 to P5), in the review of the verification-budget work (V1 to V3) and in the reading of the plan to draw every block (B1 to B5). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
+the verification budget, the bias line and power-down (N1 to N5), in the reading of the plan for power-down (P1 to P5), in the review of the verification-budget work (V1 to V3), in the reading of the plan to draw every block (B1 to B5) and after sign-off in the calibration logic (C1). Each names the case, its severity, the fix and the bench, row or run that covers it. A row
 name refers to signoff/buffer.toml or the locked limits it includes, unless it names
 signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
 
@@ -404,3 +404,9 @@ signoff/core.toml or signoff/crossings.toml. Items covered by later work say so.
        two leaves; the bias generator's wires stay estimates until the macro is assembled.
      - tests/test_leaf_decks.py; doc/runs/wires.txt (loop_gain with and without it: at most
        0.061 dB of gain margin and 0.09 deg of phase margin).
+   * - C1
+     - After a one-low-phase reset at power-up, rst_n left the pd synchroniser's power-up
+       state: done after 70 or 71 cycles.
+     - misses calibration time
+     - Latch pd_seen, cleared by rst_n, gates asleep.
+     - Power-up cases of sar_logic_tb.sv, RTL and routed netlist.

@@ -92,7 +92,9 @@ The kick's capacitor is charged by a switch on entering power-down, so a short p
 gives a full pulse. The wake rows below hold the whole buffer to 10 us; it wakes within 1.5 us.
 
 The logic raises done a fixed 14 clock edges after pd falls (two for the synchroniser and a wake
-count of 12), which covers the worst wake time with margin at the 1 MHz clock.
+count of 12), which covers the worst wake time with margin at the 1 MHz clock. A pd that falls
+while rst_n is low leaves no wake count; the calibration that follows the release samples its
+first decision on the seventeenth edge after it, 16 us after its first edge.
 
 Benches and rows
 ----------------

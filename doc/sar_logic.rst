@@ -71,7 +71,12 @@ Power-down
 pd reaches the analog buffer directly and the logic through a synchroniser of
 two flip-flops on clk. Both are set as soon as pd rises, without a clock, and
 the second clears on the second rising edge of clk after pd falls, as in a
-reset synchroniser. The logic acts on this synchronised level, asleep.
+reset synchroniser. A latch, pd_seen, records that pd has been high since the
+last reset: it is transparent to a tied-high input while pd is high and is
+cleared while rst_n is low with pd low, so pd takes precedence. The logic acts
+on asleep, the synchroniser's second bit gated by pd_seen. The kit has no plain
+flip-flop with both a set and a reset, so the latch stands beside the
+synchroniser instead of a reset on it.
 
 =============  ===================================  ===========================
 pd rises       While pd is high                     After pd falls
@@ -100,14 +105,19 @@ rst_n takes precedence over pd. Asserted during a power-down, it returns the
 outputs to the hold step and clears the code, as at any other time. Released
 while pd is still high, it leaves the logic in power-down, and the calibration
 follows the wake count after pd falls. A calibration after reset has no wake
-count, so with pd low done rises 58 cycles after release, as without pd. A pd
-that falls within two edges of clk before the release is still in the
-synchroniser, and its wake count then comes first.
+count. With pd low at the release, done rises on the fifty-ninth rising edge
+of clk after it, 58 cycles after the first, whatever state the synchroniser
+powered up in and however short the reset, since rst_n clears pd_seen and with
+it asleep. A pd that falls while rst_n is still low clears pd_seen as it falls,
+so it leaves no wake count either, even with no edge of clk between its fall
+and the release.
 
 ===============  ====  =====  ====================================================
 Register         Bits  Clock  Function
 ===============  ====  =====  ====================================================
-pd_sync          2     clk    synchroniser, set by pd; the second bit is asleep
+pd_sync          2     clk    synchroniser, set by pd; the second bit gives asleep
+pd_seen          1     none   latch, set while pd is high, cleared while rst_n
+                              is low with pd low; gates asleep
 wake_pending     1     clk    a wake count is due or running
 wake_count       4     gated  cycles of the wake count, cleared while asleep
 edge_count       6     gated  clock edges of the calibration
@@ -120,8 +130,8 @@ strobe_reg       1     gated  comparator strobe
 calibrated       1     gated  search finished, code valid
 ===============  ====  =====  ====================================================
 
-wake_pending is set on every edge of clk that finds asleep high, which the
-fall of pd always leaves two of, and is cleared on the edge that ends the
+wake_pending is set on every edge of clk that finds asleep high, which a fall
+of pd with rst_n high always leaves two of, and is cleared on the edge that ends the
 wake count. The output gate forces the hold step while calibrated is low and
 either asleep or wake_pending is high. During the wake count the registers
 load the hold step on every edge, and the first edge of the new calibration
@@ -161,13 +171,15 @@ code is already final, so either outcome leaves a consistent state.
 Synthesis
 ---------
 
-The module reads into Yosys through ``read_slang``. The generic ``synth`` run
-gives 30 flip-flops, 28 with an asynchronous reset and the two of the
-synchroniser with an asynchronous set, the clock gate and 98 gates. The
-flow's synthesis maps it to 173 cells of about 2800 um\ :sup:`2` at
-typ_1p20V_25C. The kit has no flip-flop with a set, so the synchroniser is
-built from reset flip-flops that hold its inverse, with pd inverted onto their
-reset.
+The module reads into Yosys through ``read_slang``. The generic ``synth`` run,
+with the kit's Liberty read as a library of black boxes, gives 30 flip-flops,
+28 with an asynchronous reset and the two of the synchroniser with an
+asynchronous set, the clock gate, the latch pd_seen and 101 gates. The flow's
+synthesis maps it to 164 cells of about 2740 um\ :sup:`2` at typ_1p20V_25C,
+with a tie cell on the latch's input. The kit has no flip-flop with a set, so
+the synchroniser is built from reset flip-flops that hold its inverse, with pd
+inverted onto their reset. The latch is the kit's sg13g2_dlhrq_1, instantiated
+by the RTL as the clock gate is, and keeps its instance name, pd_latch.
 
 Flow
 ----
@@ -196,7 +208,11 @@ every output drives an analog block, so each port is given a fifth of the
 period, 200 ns, and the rest of the cycle is left to the analog settling. The
 early bound is 0, so a port may change right at the clock edge. pd comes from
 the chip's control logic at any time; it sets the synchroniser without a clock
-and its fall is synchronised, so its paths are false paths. The ports see an
+and its fall is synchronised, so its paths are false paths. pd is also the
+gate of pd_seen, which OpenSTA lists as an unclocked latch pin, and no path
+through the latch is timed. Its input is tied high, so it changes only as pd
+rises, which sets the synchroniser at the same moment, or as rst_n falls with pd
+low, while every register that asleep reaches is held in reset. The ports see an
 sg13g2_buf_1 as driver and 10 fF as load, and every delay carries a derate of
 0.95 early and 1.05 late.
 
@@ -276,6 +292,10 @@ reset in power-down   rst_n asserted and released while pd is high, before
                       and after done: the hold step, no gated edge, then the
                       wake count and a full calibration to the nearest code
 pd within reset       a pd pulse inside reset: done 58 cycles after release
+pd falls in reset     pd rising in the search and falling in the last low
+                      phase of a reset, a fifth of a period before rst_n
+                      rises: done 58 cycles after release with no wake
+                      count, and the nearest code
 ====================  =========================================================
 
 The power-up cases of sar_logic_tb.sv run on copies of the module that start

@@ -25,6 +25,7 @@ module sar_logic #(
     localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
 
     logic [1:0] pd_sync;
+    logic       pd_seen;
     logic       asleep;
     logic       wake_pending;
     logic       wake_reset_n;
@@ -55,11 +56,24 @@ module sar_logic #(
         else
             pd_sync <= {pd_sync[0], 1'b0};
 
-    assign asleep = pd_sync[1];
+    // pd seen since the last reset, held in a latch because the kit has no plain flip-flop with
+    // both a set and a reset: transparent to its tied-high input while pd is high, cleared while
+    // rst_n is low with pd low. A reset of any length thus clears whatever the synchroniser holds
+    // from power-up or from a pd that falls within the reset, and pd takes precedence over rst_n.
+    // The kit's cell is instantiated, as the clock gate is; its gate is pd, so no path through it
+    // is timed.
+    sg13g2_dlhrq_1 pd_latch (
+        .D(1'b1),
+        .GATE(pd),
+        .RESET_B(rst_n || pd),
+        .Q(pd_seen)
+    );
+
+    assign asleep = pd_seen && pd_sync[1];
 
     // wake count
     // the flag runs on clk itself, since it must see the synchronised fall while the gate is
-    // closed; every fall of pd leaves it two edges of clk that find asleep high
+    // closed; every fall of pd with rst_n high leaves it two edges of clk that find asleep high
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             wake_pending <= 1'b0;

@@ -115,9 +115,18 @@ module sar_logic_tb;
         return {fb_expected, ref_expected, strobe_expected, 1'(n <= 56), 1'(n > DONE_CYCLES)};
     endfunction
 
-    task automatic release_reset;
+    // how a calibration starts: rst_n rises, pd falls after a power-down, or pd falls in the
+    // last low phase of a reset, a fifth of a period before rst_n rises
+    typedef enum {FROM_RESET, FROM_PD, FROM_PD_IN_RESET} start_t;
+
+    task automatic release_reset(input bit pd_falls = 1'b0);
         @(negedge clk);
-        #(PERIOD * 0.3);
+        if (pd_falls) begin
+            #(PERIOD * 0.1);
+            pd = 1'b0;
+            #(PERIOD * 0.2);
+        end else
+            #(PERIOD * 0.3);
         rst_n = 1'b1;
     endtask
 
@@ -149,7 +158,8 @@ module sar_logic_tb;
 
     // one calibration from release, edge by edge, with hold cycles after done; ideal
     // weights let the code be checked against the nearest code
-    task automatic calibrate(input string label, input int stop_edge, input bit ideal = 1'b1, input bit from_pd = 1'b0);
+    task automatic calibrate(input string label, input int stop_edge, input bit ideal = 1'b1,
+                             input start_t start = FROM_RESET);
         logic [4:0] expected;
         logic [5:0] held;
         int done_edge;
@@ -160,10 +170,10 @@ module sar_logic_tb;
         done_edge = 0;
         strobes = 0;
         overlaps = 0;
-        if (from_pd)
+        if (start == FROM_PD)
             release_pd(label);
         else
-            release_reset();
+            release_reset(start == FROM_PD_IN_RESET);
 
         for (int n = 1; n <= 70; n++) begin
             @(posedge clk);
@@ -241,7 +251,7 @@ module sar_logic_tb;
         watching = "";
         if (gated_edges != gated)
             fail($sformatf("%s %0d gated clock edges in power-down", label, gated_edges - gated));
-        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, FROM_PD);
     endtask
 
     // pd after done for pd_cycles, or with the clock stopped: the code is kept, done falls at
@@ -334,7 +344,7 @@ module sar_logic_tb;
             pd = 1'b0;
             wake_after_done(label, held, gated_edges);
         end else
-            calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+            calibrate($sformatf("%s, new calibration", label), 0, 1'b1, FROM_PD);
     endtask
 
     // reset asserted and released in power-down, before or after done; the calibration
@@ -359,7 +369,7 @@ module sar_logic_tb;
         watching = "";
         if (gated_edges != gated)
             fail($sformatf("%s %0d gated clock edges in power-down", label, gated_edges - gated));
-        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, 1'b1);
+        calibrate($sformatf("%s, new calibration", label), 0, 1'b1, FROM_PD);
     endtask
 
     // a pd pulse within reset leaves no wake count after release
@@ -373,6 +383,18 @@ module sar_logic_tb;
         pd = 1'b0;
         repeat (4) @(posedge clk);
         calibrate("pd within reset, released", 0);
+    endtask
+
+    // pd rising in the search and falling in reset, with no edge of clk between its fall and the
+    // release: rst_n clears pd_seen as pd falls, so done follows 58 cycles after release with no
+    // wake count, and the code is the nearest
+    task automatic pd_falls_in_reset;
+        calibrate("pd falls in reset", 30);
+        #(PERIOD * 0.2);
+        pd = 1'b1;
+        repeat (2) @(posedge clk);
+        assert_reset(2);
+        calibrate("pd falls in reset, released", 0, 1'b1, FROM_PD_IN_RESET);
     endtask
 
     task automatic score;
@@ -618,6 +640,10 @@ module sar_logic_tb;
         score();
         set_buffer(2.6, 0.5);
         pd_within_reset();
+        assert_reset(2);
+        score();
+        set_buffer(-3.1, 0.5);
+        pd_falls_in_reset();
         assert_reset(2);
         score();
 
