@@ -116,10 +116,10 @@ pd and rises again 14 clock edges after pd falls. Before done, the logic returns
 step and starts a new calibration 14 edges after pd falls. The circuit and the node list are in
 doc/power_down.rst, and the figures are in the results table (rows pd_current, pd_level,
 wake_time and wake_overshoot). The routed logic's leakage, from the flow's power report, is
-0.16 uA at slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C; it runs in d_cosim in every bench, so
+0.15 uA at slow_1p08V_125C and 0.07 uA at fast_1p32V_m40C; it runs in d_cosim in every bench, so
 it never reaches pd_current, and it is added to pd_current here. With the larger of the two, the power-down current is at most
-0.49 uA at tt_1p20V_27C and 2.09 uA at ff_1p32V_85C (pd_state in the CI run at commit e917039,
-extracted core).
+0.48 uA at tt_1p20V_27C and 2.07 uA at ff_1p32V_85C (the flow and pd_state in the CI run at commit
+172d2f7, extracted leaves).
 
 Supply current
 --------------
@@ -156,7 +156,7 @@ Results
 -------
 
 The table below is written by scripts/datasheet_table.py (``make datasheet``) from the three
-sign-off runs of .ci/run on a clean clone at commit 25b1db0, the run that the README's table
+sign-off runs of .ci/run on a clean clone at commit 172d2f7, the run that the README's table
 comes from. It names each figure's configuration and source. Typical is the
 nominal run at the corner, or the mean of the samples where a row has only samples. In the
 buffer's configuration the core (amplifier, trim DAC and capacitors), the calibration switches,

@@ -25,7 +25,7 @@ trim kept, out pulled to vss, and wakes it to a valid line well within 10 us.
 
 ## Results
 
-The figures come from .ci/run on a clean clone at commit 25b1db0 with an empty HOME (`make test`,
+The figures come from .ci/run on a clean clone at commit 172d2f7 with an empty HOME (`make test`,
 which runs `signoff run` on every configuration in signoff/: buffer, core, crossings, and one for
 each drawn leaf of the calibration path, switches, nonoverlap and comparator), which ended SIGNOFF
 PASS for all six. In every run the core (amplifier, trim DAC and their capacitors), the
@@ -58,8 +58,8 @@ tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C, both levels and the loads each row
 | Self-checking logic bench failures around the model | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | tt_1p20V_27C | logic (Icarus, RTL) | met |
 | Routing and DRC violations of the logic | at most 0 | 0 | routed block | flow | met, routed logic |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 797.52 ns | slow_1p08V_125C | flow | met, routed logic |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1186 ns | fast_1p32V_m40C | flow | met, routed logic |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 797.55 ns | slow_1p08V_125C | flow | met, routed logic |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1155 ns | fast_1p32V_m40C | flow | met, routed logic |
 | Gain from inp to out is positive | at least 1 | 1 | every corner and level | open_loop | met, extracted leaves |
 | mnf drain voltage above its saturation voltage | at least 0 mV | 87.766 mV | ff_1p32V_85C cload=50p vref=0.25 | headroom | met, schematic amplifier |
 | Gain margin in unity gain, 1 pF to 50 pF | at least 10 dB | 12.984 dB | ff_1p32V_85C cload=50p vref=0.25 | loop_gain | met, extracted leaves |
@@ -188,7 +188,12 @@ about 15 s each. The run at e917039, before the leaves were drawn, took 17 min 5
 CPU-minutes. Later clean-clone runs passed with the same figures: at commit c67e9bd, which differs
 from 25b1db0 in documents, records and make build drawing each leaf once, in 11 min 53 s and 74.9
 CPU-minutes (4,428 s user, 67 s system), and at ba66907, whose run_table reads values.csv with
-the csv module, in 12 min 30 s and 78.5 CPU-minutes (4,637 s user, 71 s system). The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
+the csv module, in 12 min 30 s and 78.5 CPU-minutes (4,637 s user, 71 s system). The run at
+172d2f7, whose logic clears the pd synchroniser's power-up state on reset and whose logic bench
+holds 13 more cases, took 7 min 4 s and 45.4 CPU-minutes (2,705 s user, 21 s system), the spec
+check of signoff/buffer.toml 286 s and its faults 21 s. The logic bench alone took the same CPU
+time before and after that change (19.96 against 20.14 s, farm-bench, three pairs), so the
+shorter run is the machine's, not the design's. The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
 against 44.5 s of CPU a run at ss_1p08V_m40C, with the same decisions at every corner and
 crossing) and the step bench 5 ns in place of 1 ns (9.8 against 22.7 s for two runs), which
 saved about 20 CPU-minutes; the rows at 100 and 200 pF add 24 loop_gain runs of about 3 s, and
@@ -201,9 +206,9 @@ compares every top figure on CI's samples at the three corners with the bench's 
 present settings on the same netlist: no figure moved by more than a tenth of its margin to the
 limit.
 
-Power-down: the routed logic's leakage from the flow's power report is 0.16 uA at
-slow_1p08V_125C and 0.08 uA at fast_1p32V_m40C. It runs in d_cosim, so it never reaches
-pd_current; added to it, the power-down current is at most 0.49 uA at tt_1p20V_27C and 2.09 uA
+Power-down: the routed logic's leakage from the flow's power report in the CI run at 172d2f7 is
+0.15 uA at slow_1p08V_125C and 0.07 uA at fast_1p32V_m40C. It runs in d_cosim, so it never reaches
+pd_current; added to it, the power-down current is at most 0.48 uA at tt_1p20V_27C and 2.07 uA
 at ff_1p32V_85C. make pd_run (doc/runs/pd_run.txt, extracted core, tt_1p20V_27C): powered down
 for 10 us after done, the buffer holds the same error (0.2127 mV) after the wake and done rises
 13.5 us after pd falls; powered down for 10 us in the search, it calibrates again to the same
