@@ -486,25 +486,21 @@ module sar_logic_tb;
 
     for (genvar state = POWERUP_FIRST_STATE; state <= POWERUP_LAST_STATE; state++) begin : powerup_state
         for (genvar span = 0; span < POWERUP_RESETS; span++) begin : powerup_span
-            logic       rst_n_copy = 1'b1;
-            logic [5:0] code_copy;
-            logic       half_copy;
-            logic       fb_on_copy;
-            logic       ref_on_copy;
-            logic       strobe_copy;
-            logic       done_copy;
+            logic        rst_n_copy = 1'b1;
+            // code, half, fb_on, ref_on, strobe and done, in the order of HOLD_STEP
+            logic [10:0] outputs_copy;
 
             sar_logic copy (
                 .clk,
                 .rst_n(rst_n_copy),
                 .decision(1'b0),
                 .pd(1'b0),
-                .code(code_copy),
-                .half(half_copy),
-                .fb_on(fb_on_copy),
-                .ref_on(ref_on_copy),
-                .strobe(strobe_copy),
-                .done(done_copy)
+                .code(outputs_copy[10:5]),
+                .half(outputs_copy[4]),
+                .fb_on(outputs_copy[3]),
+                .ref_on(outputs_copy[2]),
+                .strobe(outputs_copy[1]),
+                .done(outputs_copy[0])
             );
 
             initial begin
@@ -522,12 +518,12 @@ module sar_logic_tb;
 `endif
                 rst_n_copy = 1'b0;
                 #1;
-                if ({code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} !== HOLD_STEP) begin
+                if (outputs_copy !== HOLD_STEP) begin
                     $display("FAIL %s: not the hold step in reset", label);
                     copy_errors++;
                 end
                 #(powerup_rise_ns(span) - powerup_fall_ns(span) - 2.0);
-                if ({code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} !== HOLD_STEP) begin
+                if (outputs_copy !== HOLD_STEP) begin
                     $display("FAIL %s: not the hold step at the end of reset", label);
                     copy_errors++;
                 end
@@ -537,13 +533,14 @@ module sar_logic_tb;
                 for (int n = 1; n <= POWERUP_EDGES; n++) begin
                     @(posedge clk);
                     #1;
-                    if (^{code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy} === 1'bx) begin
+                    if (^outputs_copy === 1'bx) begin
                         if (unknown_edges == 0)
                             $display("FAIL %s: edge %0d unknown output, code %b half %b fb %b ref %b strobe %b done %b",
-                                     label, n, code_copy, half_copy, fb_on_copy, ref_on_copy, strobe_copy, done_copy);
+                                     label, n, outputs_copy[10:5], outputs_copy[4], outputs_copy[3], outputs_copy[2],
+                                     outputs_copy[1], outputs_copy[0]);
                         unknown_edges++;
                     end
-                    if (done_copy === 1'b1 && done_edge == 0)
+                    if (outputs_copy[0] === 1'b1 && done_edge == 0)
                         done_edge = n;
                 end
                 if (unknown_edges != 0) begin
