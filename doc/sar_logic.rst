@@ -176,7 +176,8 @@ with the kit's Liberty read as a library of black boxes, gives 30 flip-flops,
 28 with an asynchronous reset and the two of the synchroniser with an
 asynchronous set, the clock gate, the latch pd_seen and 101 gates. The flow's
 synthesis maps it to 164 cells of about 2740 um\ :sup:`2` at typ_1p20V_25C,
-with a tie cell on the latch's input. The kit has no flip-flop with a set, so
+with a tie cell on the latch's input (scripts/flow.sh in the clean-clone CI run
+at commit 172d2f7). The kit has no flip-flop with a set, so
 the synchroniser is built from reset flip-flops that hold its inverse, with pd
 inverted onto their reset. The latch is the kit's sg13g2_dlhrq_1, instantiated
 by the RTL as the clock gate is, and keeps its instance name, pd_latch.
@@ -300,13 +301,13 @@ pd falls in reset     pd rising in the search and falling in the last low
 
 The power-up cases of sar_logic_tb.sv run on copies of the module that start
 at time 0 with every register unknown, pd low and every decision 0, beside the
-sequence above. rst_n is low for one low phase of clk over one of three spans:
-0.9 to 1.4 us, with no rising edge of clk inside; 1 ns to 1.4 us, over the
-edge at 0.5 us; and 1 ns to 1.001 us, over that edge and released just after
-the falling edge. On the RTL the synchroniser is placed in each of its four
-states as rst_n falls, twelve cases. The routed netlist's registers have no RTL
-names, so there the synchroniser stays unknown, as the kit's cell models start
-every flip-flop and latch, three cases. Each case fails on an output other than
+sequence above. rst_n is low over one of three short spans: 0.9 to 1.4 us,
+with no rising edge of clk inside; 1 ns to 1.4 us, over the edge at 0.5 us;
+and 1 ns to 1.001 us, over that edge and released just after the falling edge.
+On the RTL the synchroniser is placed in each of its four states as rst_n
+falls, twelve cases. In the routed netlist the synchroniser is two cells of the
+kit, whose state the bench cannot assign, so there it stays unknown, as the
+kit's cell models start every flip-flop and latch, three cases. Each case fails on an output other than
 the hold step while rst_n is low, an unknown output on any of 80 edges after
 the release, or a done that does not rise on the fifty-ninth edge, 58 cycles
 after the first edge after the release.

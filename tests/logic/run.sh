@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.."
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 sources=${LOGIC_SOURCES:-rtl/sar_logic.sv $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v}
 work=${LOGIC_WORK:-build/logic}
-# -DROUTED_NETLIST where the routed netlist stands in, whose registers have no RTL names
+# -DROUTED_NETLIST where the routed netlist stands in, which has no pd_sync variable to place
 defines=${LOGIC_DEFINES:-}
 mkdir -p "$work"
 

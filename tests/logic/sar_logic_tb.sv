@@ -445,12 +445,12 @@ module sar_logic_tb;
 
     // Power-up with pd low and a reset of the datasheet's least length, on copies of the logic
     // that start at time 0 with every register unknown and every decision 0. On the RTL the
-    // synchroniser is placed in each of its four states as rst_n falls; the routed netlist's
-    // registers have no RTL names, so there it stays unknown, as the kit's cell models start
-    // every flip-flop and latch. rst_n is low over one of three spans. Each copy fails on an output
-    // other than the hold step while rst_n is low, an unknown output on any edge after the
-    // release, or a done that does not rise on the fifty-ninth edge, 58 cycles after the first
-    // edge after the release.
+    // synchroniser is placed in each of its four states as rst_n falls; in the routed netlist it
+    // is two cells of the kit, whose state cannot be assigned, so there it stays unknown, as the
+    // kit's cell models start every flip-flop and latch. rst_n is low over one of three spans.
+    // Each copy fails on an output other than the hold step while rst_n is low, an unknown
+    // output on any edge after the release, or a done that does not rise on the fifty-ninth
+    // edge, 58 cycles after the first edge after the release.
     localparam int POWERUP_UNKNOWN = 4;
     localparam int POWERUP_RESETS = 3;
     localparam int POWERUP_EDGES = 80;
