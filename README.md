@@ -193,7 +193,9 @@ the csv module, in 12 min 30 s and 78.5 CPU-minutes (4,637 s user, 71 s system).
 holds 13 more cases, took 7 min 4 s and 45.4 CPU-minutes (2,705 s user, 21 s system), the spec
 check of signoff/buffer.toml 286 s and its faults 21 s. The logic bench alone took the same CPU
 time before and after that change (19.96 against 20.14 s, farm-bench, three pairs), so the
-shorter run is the machine's, not the design's. The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
+shorter run is the machine's, not the design's. The run at b91086a, which differs from 172d2f7 in
+the logic bench's form, comments and documents, passed with the same figures in 7 min 8 s and
+46.0 CPU-minutes (2,737 s user, 20 s system). The comparator bench now takes a largest step of 5 ns in place of 0.25 ns (5.3
 against 44.5 s of CPU a run at ss_1p08V_m40C, with the same decisions at every corner and
 crossing) and the step bench 5 ns in place of 1 ns (9.8 against 22.7 s for two runs), which
 saved about 20 CPU-minutes; the rows at 100 and 200 pF add 24 loop_gain runs of about 3 s, and
