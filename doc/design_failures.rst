@@ -457,9 +457,10 @@ Cost of the comparator bench
 
 Late calibration after a short reset at power-up
    rst_n did not reach the pd synchroniser, which pd sets without a clock and only edges of
-   clk clear. With pd low, its flip-flops power up in any state. Placed in 01, 10 or 11 as
-   rst_n fell for one low phase of clk, the logic bench's power-up cases gave done 70 or 71
-   cycles after the first edge after the release, against 58 and the specification's 64: the
+   clk clear. With pd low, its flip-flops power up in any state. Placed in 01 or 11 as rst_n
+   fell for a short reset, or in 10 with no rising edge inside the reset, the logic bench's
+   power-up cases gave done 70 or 71 cycles after the first edge after the release, against 58
+   and the specification's 64 (10 with an edge inside the reset passed): the
    state was taken for a fall of pd and the wake count ran first. On the routed netlist, with
    the synchroniser unknown, the outputs stayed unknown on all 80 edges after the release. The
    benches had passed because each held rst_n over several edges with pd low, which cleared
